@@ -29,10 +29,10 @@ Rln load outn 50 noisy=0
 
 .control
 save v(outp) v(outn) v(load) @n.xdut.xswitch0.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch0.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch1.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch1.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch2.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch2.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch3.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch3.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch4.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch4.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch5.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch5.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch6.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch6.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch7.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch7.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch8.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch8.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch9.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch9.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch10.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch10.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch11.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch11.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch12.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch12.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch13.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch13.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch14.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch14.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch15.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch15.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch16.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch16.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch17.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch17.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch18.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch18.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch19.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch19.xmn.nsg13_lv_nmos[ids]
-dc Vshift -0.2 0.15 0.025
+dc Vshift -0.12 0.12 0.02
 wrdata linearity_255.txt v(outp) v(outn) @n.xdut.xswitch0.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch0.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch1.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch1.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch2.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch2.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch3.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch3.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch4.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch4.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch5.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch5.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch6.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch6.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch7.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch7.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch8.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch8.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch9.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch9.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch10.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch10.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch11.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch11.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch12.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch12.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch13.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch13.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch14.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch14.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch15.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch15.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch16.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch16.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch17.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch17.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch18.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch18.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch19.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch19.xmn.nsg13_lv_nmos[ids]
 alter Vcode dc = 0
-dc Vshift -0.2 0.15 0.025
+dc Vshift -0.12 0.12 0.02
 wrdata linearity_0.txt v(outp) v(outn) @n.xdut.xswitch0.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch0.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch1.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch1.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch2.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch2.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch3.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch3.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch4.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch4.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch5.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch5.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch6.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch6.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch7.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch7.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch8.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch8.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch9.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch9.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch10.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch10.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch11.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch11.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch12.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch12.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch13.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch13.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch14.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch14.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch15.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch15.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch16.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch16.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch17.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch17.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch18.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch18.xmn.nsg13_lv_nmos[ids] @n.xdut.xswitch19.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch19.xmn.nsg13_lv_nmos[ids]
 .endc
 .end

@@ -50,7 +50,7 @@ Cln outn 0 2p
 
 .control
 save v(outp) v(outn) v(clk) v(xdut.cell0) v(xdut.cell7) v(xdut.cell14) v(xdut.cell15) v(xdut.cell18) v(xdut.cell19)
-tran 5p 40n
+tran 20p 40n
 let vdiff = v(outp) - v(outn)
 wrdata settling.txt vdiff v(clk) v(xdut.cell0) v(xdut.cell7) v(xdut.cell14) v(xdut.cell15) v(xdut.cell18) v(xdut.cell19)
 .endc

@@ -1,0 +1,75 @@
+# huesteer
+
+huesteer is an 8-bit, 200 MS/s current-steering transmit DAC for the I or Q
+path of a low-IF transmitter on IHP SG13G2, built from sg13_lv devices for
+1.08 to 1.32 V and -40 to 85 C. It is segmented 4+2+2: fifteen unary MSB
+sources of 16 LSB, three unary ISB sources of 4 LSB and binary sources of 2
+and 1 LSB. Every MSB source is split into four units, one in each quadrant of
+the unit array, and the sources switch in a Q-squared random-walk order that
+cancels linear gradients and leaves little of a quadratic bowl. RANGE selects
+a differential full scale of 2 mA or 0.5 mA by changing the bias mirror ratio,
+and each output drives 50 ohm to VDD.
+
+```
+ D[7:0] --> decoder (SystemVerilog, sg13g2_stdcell, VDDD) --> 20 cell lines --> 20 latches --> 20 switch pairs --> IOUTP / IOUTN
+ CLK -----> clock buffer (VDD) --> latch clocks ------------------------^                  ^
+                   \--> decoder clock                                                      | 20 cell currents
+ IREF, RANGE --> bias (cascode mirror, cap_cmim filters) --> VBN, VBC --> unit array (63 units, spares, dummy ring)
+```
+
+D is sampled on the rising edge of the decoder clock, which comes from the
+analog clock buffer. The latches are transparent while CLK is low, so every
+switch moves at the falling edge of CLK. Code k puts k I_LSB on IOUTP and
+255 - k on IOUTN, with I_FS = 256 I_LSB = 32 IREF (high range) or 8 IREF
+(low range). The latch drives full swing and turns a switch off only after its
+partner has turned on, so the common node of a pair never loses its path.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| D[7:0] | input | straight binary code, launched after the falling edge of CLK and sampled at its next rising edge |
+| CLK | input | 200 MHz clock, CMOS levels; the output moves on its falling edge |
+| RST_N | input | active-low reset of the decoder, asserted asynchronously; resets to code 128 |
+| RANGE | input | 1 for 2 mA full scale, 0 for 0.5 mA, static while converting |
+| IREF | input | 62.5 uA reference current, sunk by the IP |
+| IOUTP, IOUTN | output | current outputs, each to 50 ohm to VDD |
+| VDD | supply | analog supply of bias, array, switches, latches and clock buffer |
+| VDDD | supply | decoder supply, same range as VDD |
+| VSS | ground | common ground |
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+The project needs the `signoff` command of this machine, ngspice 45 with
+XSPICE and d_cosim, Icarus Verilog, Yosys, OpenROAD-flow-scripts and the IHP
+SG13G2 kit under `$PDK_ROOT`. Only a `signoff run` that ends in SIGNOFF PASS
+is signed off; SIGNOFF OPEN means that every failure stands in
+`signoff/pending`.
+
+| command | what it does |
+|---|---|
+| `make sim` | builds the decoder image and runs the whole DAC at the typical corner in both ranges, printing its figures |
+| `make check` | builds everything, runs the pytest cases, runs `signoff run` whole on every configuration in `signoff/` and prints `signoff/pending` |
+
+`.ci/run` installs what it uses and calls `make check`. Other targets:
+`make tables` (gm/ID and delay tables in `build/sizing/`), `make netlists`
+(regenerates the array netlist and the whole-circuit decks and checks that
+they equal the committed ones) and `make test`.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `circuits/` | one block a file: unit, array (generated from the floorplan), switch, latch, clock, bias, core and the whole circuit |
+| `benches/` | plain ngspice decks, one for each transistor row, and the decoder's Icarus testbench |
+| `rtl/` | the decoder |
+| `flow/` | the decoder's stock OpenROAD flow and SDC |
+| `huesteer/` | floorplan and switching order, measurement, bench post-processing, generators |
+| `sizing/` | gm/ID and delay tables built in ngspice |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review and design notes |
+| `tests/` | pytest cases, with their inputs in `tests/cases/` |
