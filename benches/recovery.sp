@@ -14,8 +14,8 @@ Vcode code 0 255
 * clock held low so the latches follow the code
 Vclk clks 0 0
 Rclk clks clk 50
-* high range, switched to low at 8 us
-Vrange ranges 0 pwl(0 0 100n {vdd} 8u {vdd} 8.001u 0)
+* high range, switched to low at 10 us
+Vrange ranges 0 pwl(0 0 100n {vdd} 10u {vdd} 10.001u 0)
 Rrange ranges range 1k
 Xlines code vddd l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 l16 l17 l18 l19 codelines
 
@@ -28,7 +28,7 @@ Rln vdd outn 50 noisy=0
 
 .control
 save i(Vmp) i(Vmn)
-tran 10n 16u 0 10n uic
+tran 10n 20u 0 10n uic
 let diff = i(Vmp) - i(Vmn)
 wrdata recovery.txt diff
 .endc

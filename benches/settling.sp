@@ -49,9 +49,9 @@ Clp outp 0 2p
 Cln outn 0 2p
 
 .control
-save v(outp) v(outn) v(clk) v(xdut.cell0) v(xdut.cell7) v(xdut.cell14) v(xdut.cell15) v(xdut.cell18) v(xdut.cell19)
+save v(outp) v(outn) v(clk) v(xdut.cell0) v(xdut.cell1) v(xdut.cell2) v(xdut.cell3) v(xdut.cell4) v(xdut.cell5) v(xdut.cell6) v(xdut.cell7) v(xdut.cell8) v(xdut.cell9) v(xdut.cell10) v(xdut.cell11) v(xdut.cell12) v(xdut.cell13) v(xdut.cell14) v(xdut.cell15) v(xdut.cell16) v(xdut.cell17) v(xdut.cell18) v(xdut.cell19)
 tran 20p 40n
 let vdiff = v(outp) - v(outn)
-wrdata settling.txt vdiff v(clk) v(xdut.cell0) v(xdut.cell7) v(xdut.cell14) v(xdut.cell15) v(xdut.cell18) v(xdut.cell19)
+wrdata settling.txt vdiff v(clk) v(xdut.cell0) v(xdut.cell1) v(xdut.cell2) v(xdut.cell3) v(xdut.cell4) v(xdut.cell5) v(xdut.cell6) v(xdut.cell7) v(xdut.cell8) v(xdut.cell9) v(xdut.cell10) v(xdut.cell11) v(xdut.cell12) v(xdut.cell13) v(xdut.cell14) v(xdut.cell15) v(xdut.cell16) v(xdut.cell17) v(xdut.cell18) v(xdut.cell19)
 .endc
 .end

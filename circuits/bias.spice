@@ -75,24 +75,22 @@ XMS32 x32 iref vss vss sg13_lv_nmos w=1.5u l=4u ng=1 ; unit finger
 XMSW iref rangeb low vss sg13_lv_nmos w=4u l=0.13u ng=2 ; 47 uA at 0.5 V overdrive, drop absorbed by the cascodes
 XMLD low range vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; holds the unused drains at vss, a floating node stalls the operating point
 
-* cascode bias branch, 4 I_LSB high and 8 low, so vbc moves less than the sources' vdsat
+* cascode bias branch, 4 I_LSB high and 6 low, so vbc moves less than the sources' vdsat
 XMK1 pg iref vss vss sg13_lv_nmos w=1.5u l=4u ng=1 ; unit source finger, no cascode so the branch starts with vbc at 0
 XMK2 pg iref vss vss sg13_lv_nmos w=1.5u l=4u ng=1 ; unit source finger
 XMK3 pg iref vss vss sg13_lv_nmos w=1.5u l=4u ng=1 ; unit source finger
 XMK4 pg iref vss vss sg13_lv_nmos w=1.5u l=4u ng=1 ; unit source finger
 XMK5 pgl iref vss vss sg13_lv_nmos w=1.5u l=4u ng=1 ; unit source finger, low range only
 XMK6 pgl iref vss vss sg13_lv_nmos w=1.5u l=4u ng=1 ; unit source finger, low range only
-XMK7 pgl iref vss vss sg13_lv_nmos w=1.5u l=4u ng=1 ; unit source finger, low range only
-XMK8 pgl iref vss vss sg13_lv_nmos w=1.5u l=4u ng=1 ; unit source finger, low range only
-XMKS pg rangeb pgl vss sg13_lv_nmos w=1u l=0.13u ng=1 ; switch for 16 uA
+XMKS pg rangeb pgl vss sg13_lv_nmos w=1u l=0.13u ng=1 ; switch for 4 uA
 XMKD pgl range vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; holds the unused drains at vss
 XMPD pg pg vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ; gmid_pmos typical l=1 gm/id 7 at 31 uA
 XMPO vbcr pg vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ; mirror of XMPD
-XMB vbcr vbcr vss vss sg13_lv_nmos w=1.15u l=2u ng=1 ; gmid_nmos typical l=2 vgs 0.80 at 31 uA, unit source vds 0.35 high and 0.29 low
+XMB vbcr vbcr vss vss sg13_lv_nmos w=1.15u l=2u ng=1 ; gmid_nmos typical l=2 vgs 0.80 at 31 uA, unit source vds 0.35 high and 0.26 low
 
 * filters
-XRN iref vbn vss rhigh w=0.5u l=18u ; about 50 kohm
+XRN iref vbn vss rppd w=0.5u l=38u ; 21 kohm and flat over temperature, with the array gates about 0.4 us
 XCN vbn vss cap_cmim w=58u l=58u ; about 5 pF
-XRC vbcr vbc vss rhigh w=0.5u l=18u ; about 50 kohm
+XRC vbcr vbc vss rppd w=0.5u l=38u ; 21 kohm and flat over temperature
 XCC vbc vss cap_cmim w=58u l=58u ; about 5 pF
 .ends bias

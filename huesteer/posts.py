@@ -90,10 +90,10 @@ def noise(folder):
 
 def recovery(folder):
     """Time for the full-scale current to come within 0.5 LSB of its final
-    value after the supply ramp starts at 0 and after the range change at 8 us."""
+    value after the supply ramp starts at 0 and after the range change at 10 us."""
     time, values = measure.read_record(folder / "recovery.txt")
     current = values[:, 0]
-    for name, edge, end in (("power_up", 0.0, 8e-6), ("range_change", 8e-6, time[-1])):
+    for name, edge, end in (("power_up", 0.0, 10e-6), ("range_change", 10e-6, time[-1])):
         window = (time >= edge) & (time <= end)
         edge = max(edge, float(time[window][0]))
         final = float(_window(time, current, end - 0.5e-6, end).mean())

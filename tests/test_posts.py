@@ -16,6 +16,15 @@ def write(path, time, columns):
             stream.write(" ".join(f"{instant:.12e} {column[k]:.12e}" for column in columns) + "\n")
 
 
+def printed(capsys):
+    """Every "name = value" line printed so far, the values of a name in order."""
+    figures = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        figures.setdefault(name, []).append(float(value))
+    return figures
+
+
 def linearity_records(folder, currents):
     """Sweeps with every cell on IOUTP (code 255) and on IOUTN (code 0), the
     cell currents independent of the output voltage and the off switches dark."""
@@ -57,11 +66,11 @@ def test_one_heavy_msb_source_bows_the_transfer(tmp_path, capsys):
     weights[0] = 16.16
     linearity_records(tmp_path, [w * LSB for w in weights])
     posts.linearity(tmp_path, VDD)
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(figures["inl_lsb"]) == pytest.approx(0.14987, abs=2e-5)
-    assert int(figures["inl_code"]) == 16
-    assert float(figures["dnl_lsb"]) == pytest.approx(0.15927, abs=2e-5)
-    assert int(figures["dnl_code"]) == 16
+    figures = printed(capsys)
+    assert figures["inl_lsb"] == [pytest.approx(0.14987, abs=2e-5)]
+    assert figures["inl_code"] == [16]
+    assert figures["dnl_lsb"] == [pytest.approx(0.15927, abs=2e-5)]
+    assert figures["dnl_code"] == [16]
 
 
 def test_transfer_refuses_a_record_without_every_switch(tmp_path):
@@ -102,10 +111,7 @@ def test_settling_from_the_falling_edge_and_the_common_node_dip(tmp_path, capsys
     tau, delay = 100e-12, 300e-12
     settling_record(tmp_path, tau, delay, 0.02)
     posts.settling(tmp_path, VDD)
-    figures = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, value = line.split(" = ")
-        figures.setdefault(name, []).append(float(value))
+    figures = printed(capsys)
     # 0.5 LSB band on a 255 LSB step: delay + tau ln(510)
     expected = (delay + tau * math.log(510)) * 1e9
     assert figures["settle_ns"] == pytest.approx([expected, expected], abs=0.01)
@@ -135,10 +141,7 @@ def dac_record(folder, gain_positive=1.0, offset_lsb=0.0):
 def test_dac_figures_of_an_ideal_circuit(tmp_path, capsys):
     dac_record(tmp_path)
     posts.dac(tmp_path, True)
-    figures = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, value = line.split(" = ")
-        figures.setdefault(name, []).append(float(value))
+    figures = printed(capsys)
     assert figures["fullscale_error_pct"] == [pytest.approx(0.0, abs=1e-6)]
     assert figures["diff_fullscale_error_pct"] == [pytest.approx(0.0, abs=1e-6)] * 2
     assert figures["error_lsb"] == [pytest.approx(0.0, abs=1e-6)]
@@ -150,10 +153,7 @@ def test_dac_sees_a_gain_error_on_one_output(tmp_path, capsys):
     # difference is exact
     dac_record(tmp_path, gain_positive=0.96)
     posts.dac(tmp_path, True)
-    figures = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, value = line.split(" = ")
-        figures.setdefault(name, []).append(float(value))
+    figures = printed(capsys)
     assert figures["fullscale_error_pct"] == [pytest.approx(4.0, abs=1e-4)]
     assert figures["diff_fullscale_error_pct"] == [pytest.approx(4.0, abs=1e-4), pytest.approx(0.0, abs=1e-4)]
 
