@@ -40,7 +40,37 @@ partner has turned on, so the common node of a pair never loses its path.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one whole sign-off run, `signoff run
+signoff/huesteer.toml` on commit 1ac07b6 (2026-12-22), and every transistor
+figure is from the SPICE schematics with estimated wire loads. No layout is
+drawn yet, so none is extracted, and the rows that the real-number model gives
+are not built. The corners are typical (tt, 1.2 V, 25 C), slow_cold (ss,
+1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs).
+Linearity and the range ratio are the worst of 10 fixed-seed mismatch samples.
+
+| row | specification | typical | worst corner | source |
+|---|---|---|---|---|
+| DNL, high / low range | at most 0.7 LSB | 0.125 / 0.250 LSB | 0.305 LSB (slow_cold, low) | schematic, mismatch |
+| INL, high / low range | at most 1.0 LSB | 0.198 / 0.351 LSB | 0.420 LSB (slow_cold, low) | schematic, mismatch |
+| full-scale settling to 0.5 LSB from the falling CLK edge, 2 pF | at most 3.5 ns | 0.861 ns | 0.958 ns (slow_cold) | schematic |
+| output noise at 100 kHz, code 128 | at most 40 pA/rtHz | 19.3 pA/rtHz | 19.5 pA/rtHz (slow_cold) | schematic, estimate from .noise with the code held |
+| output noise at 10 MHz (stretch) | 15 pA/rtHz | 11.9 pA/rtHz | 12.2 pA/rtHz (fast_hot) | schematic, estimate from .noise with the code held |
+| high over low full scale | 3.92 to 4.08 | 3.965 to 4.000 | 3.941 (fast_hot) | schematic, mismatch |
+| supply power, high range | at most 6.5 mW | 2.94 mW | | schematic, whole circuit |
+| supply power, low range | at most 2.6 mW | 1.11 mW | | schematic, whole circuit |
+| full-scale current against 255/256 of 32 or 8 IREF, high / low | at most 2% | 0.21 / 0.30% | | schematic, whole circuit |
+| differential full scale at codes 255 and 0, high / low | at most 2% | 0.21 / 0.30% | | schematic, whole circuit |
+| largest error against the endpoint line, coherent sine | at most 0.5 LSB | 0.0038 LSB | 0.0062 LSB (slow_cold, high) | schematic, whole circuit, no mismatch |
+| deepest common-node dip in a full-scale step | at most 50 mV | 26.2 mV (low range) | 27.0 mV (fast_hot, low) | schematic |
+| DC differential current at code 128, noise bench | 0.95 to 1.05 LSB | 0.998 LSB | 0.996 LSB (slow_cold) | schematic |
+| recovery after power-up and a RANGE change | at most 20 us | 2.72 us | 2.72 us (typical) | schematic |
+| decoder bench mismatches and unknown outputs after reset | 0 | 0 and 0 | | Icarus |
+| decoder flow: violations, slack slow / fast at 5% derate | 0, at least 0 ns | 0, 0.710 / 0.361 ns | | routed, OpenROAD |
+| gradient INL, bowl ratio, model agreement, SFDR | rows 6 to 8 | not built | | model not written |
+
+The pending list, `signoff/pending`, names every row, cell and fault that is
+not built yet. The planted faults built so far (a low-range diode finger left
+open, two decoder column lines swapped) are both caught.
 
 ## Commands
 
