@@ -60,7 +60,7 @@ failing case, its severity, the fix and the test or run that covers it.
      - serious
      - method=gear and reltol=1e-4 everywhere, currents through zero-volt
        sources, and a whole-circuit bench of about 80 periods.
-     - bench CPU times in the design notes
+     - bench CPU times in the verification document
    * - R7
      - The drawn array's DRC and LVS had no configuration of their own.
      - serious

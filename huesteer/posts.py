@@ -156,8 +156,9 @@ def transfer(folder, vdd, load=50.0):
         if np.any(np.diff(shift) <= 0):
             raise ValueError(f"linearity_{code}.txt is not a rising sweep")
         sweeps[code] = (values[:, 0], values[:, 1], values[:, 2::2], values[:, 3::2])
-    on_p, _, on_pcell, off_ncell = sweeps[255]
-    _, on_n, off_pcell, on_ncell = sweeps[0]
+    # each switch current is read against the voltage of its own output in that sweep
+    outp_on, outn_off, on_pcell, off_ncell = sweeps[255]
+    outp_off, outn_on, off_pcell, on_ncell = sweeps[0]
 
     def current(voltage, grid, table):
         if not grid.min() <= voltage <= grid.max():
@@ -165,14 +166,13 @@ def transfer(folder, vdd, load=50.0):
         order = np.argsort(grid)
         return np.array([np.interp(voltage, grid[order], column[order]) for column in table.T])
 
-    # leakage of an off switch is read on the sweep where its output carried the others
     difference = []
     for code in range(256):
         state = np.array(cell_on(code))
         outp = outn = vdd
         for _ in range(20):
-            positive = np.where(state, current(outp, on_p, on_pcell), current(outp, on_n, off_pcell)).sum()
-            negative = np.where(state, current(outn, on_p, off_ncell), current(outn, on_n, on_ncell)).sum()
+            positive = np.where(state, current(outp, outp_on, on_pcell), current(outp, outp_off, off_pcell)).sum()
+            negative = np.where(state, current(outn, outn_off, off_ncell), current(outn, outn_on, on_ncell)).sum()
             outp, outn = vdd - load * positive, vdd - load * negative
         difference.append(positive - negative)
     return np.array(difference)
