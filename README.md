@@ -14,7 +14,7 @@ and each output drives 50 ohm to VDD.
  D[7:0] --> decoder (SystemVerilog, sg13g2_stdcell, VDDD) --> 20 cell lines --> 20 latches --> 20 switch pairs --> IOUTP / IOUTN
  CLK -----> clock buffer (VDD) --> latch clocks ------------------------^                  ^
                    \--> decoder clock                                                      | 20 cell currents
- IREF, RANGE --> bias (cascode mirror, cap_cmim filters) --> VBN, VBC --> unit array (63 units, spares, dummy ring)
+ IREF, RANGE --> bias (cascode mirror, cap_cmim filters) --> VBN, VBC --> unit array (65 units, spares and a dummy ring)
 ```
 
 D is sampled on the rising edge of the decoder clock, which comes from the
@@ -40,8 +40,9 @@ partner has turned on, so the common node of a pair never loses its path.
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `signoff run
-signoff/huesteer.toml` on commit 1ac07b6 (2026-12-22), and every transistor
+Every figure below comes from the sign-off run (`signoff run
+signoff/huesteer.toml`) that `.ci/run` made on a clean clone of commit fedf112
+on 2026-12-22, which ended in SIGNOFF OPEN. Every transistor
 figure is from the SPICE schematics with estimated wire loads. No layout is
 drawn yet, so none is extracted, and the rows that the real-number model gives
 are not built. The corners are typical (tt, 1.2 V, 25 C), slow_cold (ss,
