@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the
-specification and the plan, and the plan was changed where a finding held.
+Before design work the plan was checked against the specification alone for
+faults that a concrete case can show, and it was changed where a finding held.
 A second reading of the plan added cases S1 and S2. The table gives each
 failing case, its severity, the fix and the test or run that covers it.
 

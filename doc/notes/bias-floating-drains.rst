@@ -11,7 +11,7 @@ iterations without convergence", so the noise bench gave no figure.
 Cause
 -----
 
-In the high range the 24 low-range diode fingers and the four low-range
+In the high range the 24 low-range diode fingers and the two low-range
 fingers of the cascode bias branch are cut off by their range switches. Their
 drains (nodes low and pgl) were then held only by off transistors, and Newton
 iterations on such a node do not settle.
