@@ -160,19 +160,27 @@ def transfer(folder, vdd, load=50.0):
     outp_on, outn_off, on_pcell, off_ncell = sweeps[255]
     outp_off, outn_on, off_pcell, on_ncell = sweeps[0]
 
-    def current(voltage, grid, table):
-        if not grid.min() <= voltage <= grid.max():
-            raise ValueError(f"output voltage {voltage:.4g} V outside the swept range")
+    def reader(grid, table):
+        """Cell currents at an output voltage, interpolated in the sweep."""
         order = np.argsort(grid)
-        return np.array([np.interp(voltage, grid[order], column[order]) for column in table.T])
+        grid, table = grid[order], table[order]
+
+        def current(voltage):
+            if not grid[0] <= voltage <= grid[-1]:
+                raise ValueError(f"output voltage {voltage:.4g} V outside the swept range")
+            return np.array([np.interp(voltage, grid, column) for column in table.T])
+        return current
+
+    on_p, off_p = reader(outp_on, on_pcell), reader(outp_off, off_pcell)
+    on_n, off_n = reader(outn_on, on_ncell), reader(outn_off, off_ncell)
 
     difference = []
     for code in range(256):
         state = np.array(cell_on(code))
         outp = outn = vdd
         for _ in range(20):
-            positive = np.where(state, current(outp, outp_on, on_pcell), current(outp, outp_off, off_pcell)).sum()
-            negative = np.where(state, current(outn, outn_off, off_ncell), current(outn, outn_on, on_ncell)).sum()
+            positive = np.where(state, on_p(outp), off_p(outp)).sum()
+            negative = np.where(state, off_n(outn), on_n(outn)).sum()
             outp, outn = vdd - load * positive, vdd - load * negative
         difference.append(positive - negative)
     return np.array(difference)
