@@ -18,4 +18,5 @@ Fix
 ---
 
 Every comparison in benches/codelines.spice tests against a half-integer
-threshold with ">" instead. The fullscale bench now reads 1.997 mA.
+threshold with ">" instead. The fullscale bench now reads 1.997 mA
+(``signoff sim signoff/huesteer.toml fullscale --corner typical --samples 0``).

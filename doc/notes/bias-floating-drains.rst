@@ -21,4 +21,5 @@ Fix
 
 A minimum NMOS on each of the two nodes, gated by RANGE, holds the unused
 drains at VSS in the high range. The operating point now converges without
-stepping and the noise bench runs (typical, 3 s of CPU).
+stepping and the noise bench runs in 3 s of CPU at typical
+(``signoff sim signoff/huesteer.toml noise --corner typical --samples 0``).
