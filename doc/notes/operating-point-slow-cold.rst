@@ -26,4 +26,4 @@ Fix
 Every simulation runs with rshunt=1e10, a 10 Gohm shunt from every node to
 ground. It draws 100 pA at 1 V, under 1e-4 of a low-range LSB, and the
 failing sample then converged directly, in 1100 Newton iterations for both
-sweeps, when its deck from that run was simulated again by hand in ngspice. A .nodeset on iref, vbn and vbc alone was not enough.
+sweeps, when its deck from that run was simulated again directly in ngspice. A .nodeset on iref, vbn and vbc alone was not enough.

@@ -24,5 +24,5 @@ tolerance for the analog part, and the whole-circuit decks use a 0.1 ns
 step, so the time step follows the edges. The power figure moved by 0.01%
 (2.9442 to 2.9440 mW at typical, high range) and its CPU time fell to
 2.3 minutes, when the deck of ``signoff sim signoff/huesteer.toml power
---corner typical --samples 0`` was simulated again by hand with xtrtol set. The dac bench still takes about 8.5 minutes a run, over the
+--corner typical --samples 0`` was simulated again directly in ngspice with xtrtol set. The dac bench still takes about 8.5 minutes a run, over the
 plan's 4, so the six dac runs are the longest part of a sign-off run.
