@@ -58,7 +58,7 @@ def test_transfer_of_an_ideal_array_is_the_code(tmp_path):
 
 
 def test_one_heavy_msb_source_bows_the_transfer(tmp_path, capsys):
-    # msb1 is 1% heavy (delta = 0.16 LSB of a 255 LSB total): by hand,
+    # msb1 is 1% heavy (delta = 0.16 LSB of a 255 LSB total), so
     # INL(k) = 255 S(k) / (255 + delta) - k with S(k) = k + delta for k >= 16,
     # so the worst INL is +239 delta / (255 + delta) = 0.14987 at code 16, and
     # the step into code 16 is 1.16 * 255 / 255.16 - 1 = 0.15927 LSB too large
