@@ -10,45 +10,45 @@ xclock clk clkl clklb clkd vdd vss clock
 
 * latches and switches, msb1..15, isb1..3, 2 lsb, 1 lsb
 xlatch0 line0 clkl clklb gp0 gn0 vdd vss latch
-xswitch0 ioutp ioutn gp0 gn0 cell0 vss switch w=8u ng=4
+xswitch0 ioutp ioutn gp0 gn0 cell0 vss switch w=24u ng=12
 xlatch1 line1 clkl clklb gp1 gn1 vdd vss latch
-xswitch1 ioutp ioutn gp1 gn1 cell1 vss switch w=8u ng=4
+xswitch1 ioutp ioutn gp1 gn1 cell1 vss switch w=24u ng=12
 xlatch2 line2 clkl clklb gp2 gn2 vdd vss latch
-xswitch2 ioutp ioutn gp2 gn2 cell2 vss switch w=8u ng=4
+xswitch2 ioutp ioutn gp2 gn2 cell2 vss switch w=24u ng=12
 xlatch3 line3 clkl clklb gp3 gn3 vdd vss latch
-xswitch3 ioutp ioutn gp3 gn3 cell3 vss switch w=8u ng=4
+xswitch3 ioutp ioutn gp3 gn3 cell3 vss switch w=24u ng=12
 xlatch4 line4 clkl clklb gp4 gn4 vdd vss latch
-xswitch4 ioutp ioutn gp4 gn4 cell4 vss switch w=8u ng=4
+xswitch4 ioutp ioutn gp4 gn4 cell4 vss switch w=24u ng=12
 xlatch5 line5 clkl clklb gp5 gn5 vdd vss latch
-xswitch5 ioutp ioutn gp5 gn5 cell5 vss switch w=8u ng=4
+xswitch5 ioutp ioutn gp5 gn5 cell5 vss switch w=24u ng=12
 xlatch6 line6 clkl clklb gp6 gn6 vdd vss latch
-xswitch6 ioutp ioutn gp6 gn6 cell6 vss switch w=8u ng=4
+xswitch6 ioutp ioutn gp6 gn6 cell6 vss switch w=24u ng=12
 xlatch7 line7 clkl clklb gp7 gn7 vdd vss latch
-xswitch7 ioutp ioutn gp7 gn7 cell7 vss switch w=8u ng=4
+xswitch7 ioutp ioutn gp7 gn7 cell7 vss switch w=24u ng=12
 xlatch8 line8 clkl clklb gp8 gn8 vdd vss latch
-xswitch8 ioutp ioutn gp8 gn8 cell8 vss switch w=8u ng=4
+xswitch8 ioutp ioutn gp8 gn8 cell8 vss switch w=24u ng=12
 xlatch9 line9 clkl clklb gp9 gn9 vdd vss latch
-xswitch9 ioutp ioutn gp9 gn9 cell9 vss switch w=8u ng=4
+xswitch9 ioutp ioutn gp9 gn9 cell9 vss switch w=24u ng=12
 xlatch10 line10 clkl clklb gp10 gn10 vdd vss latch
-xswitch10 ioutp ioutn gp10 gn10 cell10 vss switch w=8u ng=4
+xswitch10 ioutp ioutn gp10 gn10 cell10 vss switch w=24u ng=12
 xlatch11 line11 clkl clklb gp11 gn11 vdd vss latch
-xswitch11 ioutp ioutn gp11 gn11 cell11 vss switch w=8u ng=4
+xswitch11 ioutp ioutn gp11 gn11 cell11 vss switch w=24u ng=12
 xlatch12 line12 clkl clklb gp12 gn12 vdd vss latch
-xswitch12 ioutp ioutn gp12 gn12 cell12 vss switch w=8u ng=4
+xswitch12 ioutp ioutn gp12 gn12 cell12 vss switch w=24u ng=12
 xlatch13 line13 clkl clklb gp13 gn13 vdd vss latch
-xswitch13 ioutp ioutn gp13 gn13 cell13 vss switch w=8u ng=4
+xswitch13 ioutp ioutn gp13 gn13 cell13 vss switch w=24u ng=12
 xlatch14 line14 clkl clklb gp14 gn14 vdd vss latch
-xswitch14 ioutp ioutn gp14 gn14 cell14 vss switch w=8u ng=4
+xswitch14 ioutp ioutn gp14 gn14 cell14 vss switch w=24u ng=12
 xlatch15 line15 clkl clklb gp15 gn15 vdd vss latch
-xswitch15 ioutp ioutn gp15 gn15 cell15 vss switch w=2u ng=1
+xswitch15 ioutp ioutn gp15 gn15 cell15 vss switch w=6u ng=3
 xlatch16 line16 clkl clklb gp16 gn16 vdd vss latch
-xswitch16 ioutp ioutn gp16 gn16 cell16 vss switch w=2u ng=1
+xswitch16 ioutp ioutn gp16 gn16 cell16 vss switch w=6u ng=3
 xlatch17 line17 clkl clklb gp17 gn17 vdd vss latch
-xswitch17 ioutp ioutn gp17 gn17 cell17 vss switch w=2u ng=1
+xswitch17 ioutp ioutn gp17 gn17 cell17 vss switch w=6u ng=3
 xlatch18 line18 clkl clklb gp18 gn18 vdd vss latch
-xswitch18 ioutp ioutn gp18 gn18 cell18 vss switch w=1u ng=1
+xswitch18 ioutp ioutn gp18 gn18 cell18 vss switch w=3u ng=1
 xlatch19 line19 clkl clklb gp19 gn19 vdd vss latch
-xswitch19 ioutp ioutn gp19 gn19 cell19 vss switch w=0.5u ng=1
+xswitch19 ioutp ioutn gp19 gn19 cell19 vss switch w=1.5u ng=1
 
 * output rails along the switch row, 200 um of Metal3 at 0.2 fF/um
 cwirep ioutp vss 40f
