@@ -2,9 +2,9 @@
 
 A slot is a (row, column) pair on the 10 by 11 grid of the array, dummy ring
 included. Row 0 is the ring row next to the switch row along the bottom edge,
-and column 5 is the symmetry axis. The unit pitch is 9 um across by 8 um up,
-so slot (r, c) sits at x = 9 (c - 5) um, y = 8 (r - 4.5) um from the array
-centre. The unit in slot (r, c) is the instance xr{r}c{c} of the array
+and column 5 is the symmetry axis. The unit pitch is 10.53 um across by
+9.36 um up, so slot (r, c) sits at x = 10.53 (c - 5) um, y = 9.36 (r - 4.5) um
+from the array centre. The unit in slot (r, c) is the instance xr{r}c{c} of the array
 netlist. Quadrant 1 is the top right one, and the others follow it
 counterclockwise.
 """
@@ -13,8 +13,10 @@ import numpy as np
 
 from huesteer.measure import linearity
 
-PITCH_X = 9.0
-PITCH_Y = 8.0
+# 9 by 8 um scaled by 1.17 to hold the 2.5 by 4 um source fingers, so the slot
+# radii keep the ratios that the slot choice below was made for
+PITCH_X = 10.53
+PITCH_Y = 9.36
 ROWS = 10
 COLUMNS = 11
 AXIS_COLUMN = 5

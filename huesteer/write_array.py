@@ -12,8 +12,6 @@ ROOT = Path(__file__).resolve().parents[1]
 UNIT = ROOT / "circuits" / "unit.spice"
 ARRAY = ROOT / "circuits" / "array.spice"
 
-METAL2_FF_PER_UM = 0.2
-
 
 def unit_fingers(path=UNIT):
     """Ports of the unit and its device lines by finger, from the unit subcircuit."""
@@ -59,17 +57,6 @@ def flat_unit(slot, drains, ports, fingers):
     return lines
 
 
-def wire_loads(plan):
-    """Drain line length in um of every source."""
-    bottom = -floorplan.ROWS / 2 * floorplan.PITCH_Y
-    lengths = {}
-    for name in floorplan.SOURCES:
-        points = [floorplan.position(slot) for slot in plan[name]]
-        xs = [x for x, _ in points]
-        lengths[name] = sum(y - bottom for _, y in points) + max(xs) - min(xs)
-    return lengths
-
-
 def netlist(unit_path=UNIT):
     ports, fingers = unit_fingers(unit_path)
     if ports[1:] != ["vbn", "vbc", "vss"] or len(ports) != 4:
@@ -99,18 +86,6 @@ def netlist(unit_path=UNIT):
     # drops them as shorted devices; leaving them out takes a third off every array simulation
     for kind in ("spare", "dummy"):
         lines += ["", f"* {kind} slots, drawn only: " + " ".join(name(slot) for slot in plan[kind])]
-
-    # one bias line along every row and one spine up the side
-    bias_length = floorplan.ROWS * floorplan.COLUMNS * floorplan.PITCH_X + floorplan.ROWS * floorplan.PITCH_Y
-    lines += [
-        "",
-        f"* wire loads at {METAL2_FF_PER_UM:g} fF per um of Metal2, each drain run down its column to the switch "
-        "row at the bottom edge and along that edge across its source's units, each bias line along every row and one spine",
-    ]
-    for source, length in wire_loads(plan).items():
-        lines.append(f"cw_{source} {source} vss {length * METAL2_FF_PER_UM:.1f}f")
-    for bias in ("vbn", "vbc"):
-        lines.append(f"cw_{bias} {bias} vss {bias_length * METAL2_FF_PER_UM:.1f}f")
 
     lines += [".ends array", ""]
     return "\n".join(lines)

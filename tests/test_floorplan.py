@@ -70,7 +70,7 @@ def test_error_maps_scale():
     assert floorplan.linear_gradient(180, 1.0)[4, 9] == pytest.approx(-0.005)
     bowl = floorplan.quadratic_bowl(1.0)
     assert bowl[1, 1] == bowl[8, 9] == pytest.approx(0.01)
-    # slot (5, 6) is 9 um right of and 4 um above the centre, 97 of 2080 um^2
+    # slot (5, 6) is one pitch right of and half a pitch above the centre, 97 of 2080 in 9 by 8 pitch units
     assert bowl[5, 6] == pytest.approx(0.01 * 97 / 2080)
 
 
