@@ -3,15 +3,20 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl tables netlists test sim check signoff pending clean
+.PHONY: all rtl layout tables netlists test sim check signoff pending clean mismatch
 
-all: rtl netlists
+all: rtl netlists layout
 
 rtl: build/decoder.vvp
 
 build/decoder.vvp: rtl/decoder.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+layout: build/layout/array.gds
+
+build/layout/array.gds: layout/array.py huesteer/floorplan.py huesteer/write_array.py circuits/unit.spice
+	$(PYTHON) layout/array.py $@
 
 tables:
 	$(PYTHON) sizing/tables.py --out build/sizing
@@ -30,13 +35,30 @@ sim: rtl
 	$(SIGNOFF) sim signoff/huesteer.toml fullscale --corner typical --samples 0
 
 # every configuration runs whole, and the pending list is printed whatever the verdicts
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# outside CI: low-range linearity and the range ratio over fixed-seed mismatch samples
+MISMATCH_SAMPLES ?= 30
+MISMATCH_CORNERS ?= typical slow_cold fast_hot
+MISMATCH_JOBS ?= 6
+MISMATCH_OUT ?= build/mismatch
+mismatch:
+	@mkdir -p $(MISMATCH_OUT); status=0; for corner in $(MISMATCH_CORNERS); do \
+		$(SIGNOFF) sim signoff/huesteer.toml linearity --samples $(MISMATCH_SAMPLES) --corner $$corner \
+			--at high_range=0 -j $(MISMATCH_JOBS) --out $(MISMATCH_OUT)/linearity-$$corner || status=1; \
+		$(SIGNOFF) sim signoff/huesteer.toml fullscale --samples $(MISMATCH_SAMPLES) --corner $$corner \
+			-j $(MISMATCH_JOBS) --out $(MISMATCH_OUT)/fullscale-$$corner || status=1; \
+	done; \
+	$(PYTHON) -m huesteer.sweep --samples $(MISMATCH_SAMPLES) --corners "$(MISMATCH_CORNERS)" \
+		$(foreach corner,$(MISMATCH_CORNERS),$(MISMATCH_OUT)/linearity-$(corner)/spec/values.csv \
+		$(MISMATCH_OUT)/fullscale-$(corner)/spec/values.csv) > $(MISMATCH_OUT)/summary.txt || status=1; \
+	cat $(MISMATCH_OUT)/summary.txt; exit $$status
 
 pending:
 	@cat signoff/pending

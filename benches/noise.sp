@@ -1,4 +1,4 @@
-huesteer output noise at mid-scale, latches transparent, high range
+huesteer output noise at mid-scale and full scale, latches transparent
 .include benches/codelines.spice
 .include circuits/core.spice
 
@@ -26,6 +26,7 @@ Rlp vdd outp 50 noisy=0
 Rln vdd outn 50 noisy=0
 
 .control
+* mid-scale, where the bias noise cancels
 op
 let lsb = 62.5u / (8 + 24 * (1 - v(high)))
 let dc_diff_lsb = (i(Vmp) - i(Vmn)) / lsb
@@ -34,5 +35,16 @@ noise v(outp,outn) Vdd dec 20 1k 100meg
 setplot noise1
 let current = onoise_spectrum / 50
 wrdata noise.txt current
+
+* full scale, where it reaches the output
+alter Vcode dc = 255
+op
+let lsb = 62.5u / (8 + 24 * (1 - v(high)))
+let dc255_diff_lsb = (i(Vmp) - i(Vmn)) / lsb
+echo "dc255_diff_lsb = $&dc255_diff_lsb"
+noise v(outp,outn) Vdd dec 20 1k 100meg
+setplot noise3
+let current = onoise_spectrum / 50
+wrdata noise255.txt current
 .endc
 .end

@@ -84,7 +84,7 @@ XMLR lowr range vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; holds the unused drai
 * worth of current (7.8 uA in either range) returns through XRL, and its
 * fingers are an eighth of the diode in both ranges, so their error cancels
 * in the range ratio.
-XRL iref vbnr vss rppd w=0.5u l=56u ; 31 kohm, 0.24 V at 7.8 uA
+XRL iref vbnr vss rppd w=0.5u l=56u ; 29 kohm, 0.22 V at 7.8 uA
 
 * cascode bias branch, 4 I_LSB high and 6 low, so vbc moves less than the sources' vdsat
 XMK1 pg vbnr vss vss sg13_lv_nmos w=2.5u l=4u ng=1 ; unit source finger, no cascode so the branch starts with vbc at 0
@@ -100,8 +100,8 @@ XMPO vbcr pg vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ; mirror of XMPD
 XMB vbcr vbcr vss vss sg13_lv_nmos w=1.15u l=2u ng=1 ; gmid_nmos typical l=2 vgs 0.80 at 31 uA, unit source vds 0.35 high and 0.26 low
 
 * filters
-XRN vbnr vbn vss rppd w=0.5u l=38u ; 21 kohm and flat over temperature, with the array gates about 0.4 us
+XRN vbnr vbn vss rppd w=0.5u l=38u ; 19.4 kohm and flat over temperature, with the array gates about 0.4 us
 XCN vbn vss cap_cmim w=58u l=58u ; about 5 pF
-XRC vbcr vbc vss rppd w=0.5u l=38u ; 21 kohm and flat over temperature
+XRC vbcr vbc vss rppd w=0.5u l=38u ; 19.4 kohm and flat over temperature
 XCC vbc vss cap_cmim w=58u l=58u ; about 5 pF
 .ends bias

@@ -22,7 +22,8 @@ Benches
      - core with the clock held low
      - sweeps the loads' return voltage with the code at 255 and at 0, records
        all 40 switch currents, and composes the 256 codes from them
-     - ``dnl_lsb``, ``inl_lsb``
+     - ``dnl_lsb``, ``inl_lsb``, ``lsb_ua`` (one output's LSB) and
+       ``diff_lsb_ua`` (the differential step of a code, twice that)
    * - fullscale
      - core with the clock held low
      - operating points at codes 255 and 0 in both ranges
@@ -33,13 +34,21 @@ Benches
      - full-scale steps up and down, timed from the falling CLK edge at the pin
      - ``settle_ns``, ``cm_dip_mv`` over all 20 common nodes
    * - noise
-     - core, code 128, clock low, noiseless loads
-     - .noise of the differential output, an estimate for a clocked circuit
-     - ``noise_100k_pa``, ``noise_10meg_pa``, ``dc_diff_lsb``
+     - core, clock low, noiseless loads
+     - operating point and .noise of the differential output at code 128,
+       then again at code 255, where the bias noise is not cancelled; an
+       estimate for a clocked circuit
+     - at code 128 ``noise_100k_pa``, ``noise_1meg_pa``, ``noise_10meg_pa``
+       and ``dc_diff_lsb``, at code 255 ``noise255_100k_pa``,
+       ``noise255_1meg_pa``, ``noise255_10meg_pa`` and ``dc255_diff_lsb``
    * - recovery
      - core, clock low, code 255
-     - supply ramp at 0, RANGE from high to low at 10 us
-     - ``recovery_us``
+     - supply ramp at 0, RANGE from high to low at 50 us, record to 100 us
+       with steps of at most 100 ns; the final value of each window is an
+       operating point at its range and code
+     - ``recovery_us`` for each window, and each window's last value against
+       its operating point (``recovery_power_up_end_lsb``,
+       ``recovery_range_change_end_lsb``)
    * - power
      - whole circuit with the decoder in Icarus
      - codes 0 and 255 alternating at 200 MS/s, VDD power over 8 periods
@@ -123,3 +132,44 @@ That run took 15.9 minutes and 109 CPU minutes in all.
 The dac bench is the one that misses its plan, by a factor of 2.7, because
 every one of its 75 clock periods switches the clock tree and all 20
 latches.
+
+Mismatch sweep
+--------------
+
+The sign-off rows draw 10 mismatch samples. Outside CI, ``make mismatch``
+runs the linearity bench in the low range, where the unit's overdrive is
+smallest and its matching worst, and the fullscale bench with more fixed-seed
+samples at typical, slow_cold and fast_hot. ``python3 -m huesteer.sweep`` then
+reads each run's ``spec/values.csv`` and prints, for every corner, the mean,
+sigma and worst sample of DNL, INL and the range ratio, with the count of
+samples that miss the limit given in ``signoff/huesteer.limits.toml``. The
+summary fails when a corner lacks a row or a sample, or when a value cannot be
+read. The sweep takes settings from make variables:
+
+.. list-table::
+   :header-rows: 1
+
+   * - variable
+     - default
+     - meaning
+   * - ``MISMATCH_SAMPLES``
+     - 30
+     - mismatch samples at every corner
+   * - ``MISMATCH_CORNERS``
+     - typical slow_cold fast_hot
+     - corners of the sweep
+   * - ``MISMATCH_JOBS``
+     - 6
+     - simulations run at a time
+   * - ``MISMATCH_OUT``
+     - ``build/mismatch``
+     - folder of the runs, and of the summary in ``summary.txt``
+
+A linearity or fullscale run with mismatch takes 25 to 40 s of CPU, so the
+whole sweep needs about 90 CPU minutes, or 15 minutes at six runs at a time.
+
+Results
+~~~~~~~
+
+The sweep has not been run yet. Its results for the final circuit will be
+given here.

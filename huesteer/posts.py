@@ -16,6 +16,8 @@ from huesteer import measure, stimulus
 
 PERIOD = 5e-9
 HOLD = 0.5e-9
+RANGE_CHANGE = 50e-6
+RECORD_END = 100e-6
 
 
 def _folder(argv):
@@ -74,34 +76,57 @@ def settling(folder, vdd):
     print(f"lsb_mv = {lsb * 1e3:.6g}")
 
 
-def noise(folder):
-    """Differential output current noise at 100 kHz and 10 MHz, from the
-    spectral density that .noise wrote in A/rtHz."""
-    frequency, values = measure.read_record(folder / "noise.txt")
+def _density(path, point):
+    """Spectral density at a frequency, interpolated on log scales."""
+    frequency, values = measure.read_record(path)
     density = values[:, 0]
     if np.any(np.diff(frequency) <= 0) or np.any(density <= 0):
-        raise ValueError("noise.txt is not a rising, positive spectrum")
-    for name, point in (("noise_100k_pa", 1e5), ("noise_10meg_pa", 1e7)):
-        if not frequency[0] <= point <= frequency[-1]:
-            raise ValueError(f"noise.txt does not reach {point:g} Hz")
-        value = np.exp(np.interp(np.log(point), np.log(frequency), np.log(density)))
-        print(f"{name} = {value * 1e12:.6g}")
+        raise ValueError(f"{path.name} is not a rising, positive spectrum")
+    if not frequency[0] <= point <= frequency[-1]:
+        raise ValueError(f"{path.name} does not reach {point:g} Hz")
+    return float(np.exp(np.interp(np.log(point), np.log(frequency), np.log(density))))
+
+
+def noise(folder):
+    """Differential output current noise in pA/rtHz at mid-scale (noise.txt)
+    and at code 255 (noise255.txt), from the densities that .noise wrote in
+    A/rtHz."""
+    figures = []
+    for record, prefix in (("noise.txt", "noise"), ("noise255.txt", "noise255")):
+        for suffix, point in (("100k", 1e5), ("1meg", 1e6), ("10meg", 1e7)):
+            figures.append((f"{prefix}_{suffix}_pa", _density(folder / record, point) * 1e12))
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
 
 
 def recovery(folder):
     """Time for the full-scale current to come within 0.5 LSB of its final
-    value after the supply ramp starts at 0 and after the range change at 10 us."""
+    value after the supply ramp starts at 0 and after the range change. Each
+    final value is the operating point at that window's range and code, so a
+    slow tail is measured rather than taken for the final value."""
     time, values = measure.read_record(folder / "recovery.txt")
     current = values[:, 0]
-    for name, edge, end in (("power_up", 0.0, 10e-6), ("range_change", 10e-6, time[-1])):
-        window = (time >= edge) & (time <= end)
-        edge = max(edge, float(time[window][0]))
-        final = float(_window(time, current, end - 0.5e-6, end).mean())
+    window, finals = measure.read_record(folder / "recovery_final.txt")
+    if not np.array_equal(window, [0, 1]):
+        raise ValueError("recovery_final.txt needs the final values of windows 0 and 1")
+    # ngspice writes its first point a hundredth of a step after 0, early in the 100 ns ramp
+    if time[0] > 10e-9 or time[-1] < RECORD_END * (1 - 1e-9):
+        raise ValueError(f"recovery.txt runs from {time[0]:g} to {time[-1]:g} s, not 0 to {RECORD_END:g} s")
+
+    figures = []
+    for name, edge, end, final in (("power_up", 0.0, RANGE_CHANGE, finals[0, 0]),
+                                   ("range_change", RANGE_CHANGE, time[-1], finals[1, 0])):
         if final <= 0:
-            raise ValueError(f"no full-scale current before {end:g} s")
-        settle = measure.settling_time(time[window], current[window], edge, final, 0.5 * final / 255, 0.5e-6)
-        print(f"recovery_us = {settle * 1e6:.6g}")
-        print(f"recovery_{name}_us = {settle * 1e6:.6g}")
+            raise ValueError(f"no full-scale current in the operating point of the {name} window")
+        lsb = final / 255
+        first = max(int(np.searchsorted(time, edge, side="right")) - 1, 0)
+        inside = (np.arange(time.size) >= first) & (time <= end)
+        start = max(edge, time[first])
+        settle = measure.settling_time(time[inside], current[inside], start, final, 0.5 * lsb, 0.5e-6) + start - edge
+        figures += [("recovery_us", settle * 1e6), (f"recovery_{name}_us", settle * 1e6),
+                    (f"recovery_{name}_end_lsb", (current[inside][-1] - final) / lsb)]
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
 
 
 def _high_range():
@@ -192,7 +217,9 @@ def linearity(folder, vdd):
     print(f"inl_code = {result.inl_worst.index}")
     print(f"dnl_lsb = {abs(result.dnl_worst.value):.6g}")
     print(f"dnl_code = {result.dnl_worst.index}")
-    print(f"lsb_ua = {result.lsb * 1e6:.6g}")
+    # the differential output moves by two cell LSB a code
+    print(f"diff_lsb_ua = {result.lsb * 1e6:.6g}")
+    print(f"lsb_ua = {result.lsb / 2 * 1e6:.6g}")
 
 
 BENCHES = {

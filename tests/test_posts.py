@@ -164,3 +164,151 @@ def test_dac_record_cut_short_fails(tmp_path):
     (tmp_path / "dac.txt").write_text("\n".join(lines[: len(lines) // 2]) + "\n")
     with pytest.raises(ValueError, match="before the last sample"):
         posts.dac(tmp_path, True)
+
+
+@pytest.mark.parametrize("reference, cell_ua", [(62.5e-6 / 8, 7.8125), (62.5e-6 / 32, 1.953125)])
+def test_linearity_prints_the_cell_and_the_differential_lsb(tmp_path, capsys, reference, cell_ua):
+    linearity_records(tmp_path, [w * reference for w in WEIGHTS])
+    posts.linearity(tmp_path, VDD)
+    figures = printed(capsys)
+    assert figures["lsb_ua"] == [pytest.approx(cell_ua, rel=1e-5)]
+    assert figures["diff_lsb_ua"] == [pytest.approx(2 * cell_ua, rel=1e-5)]
+
+
+def spectra(folder, mid, full, points=20):
+    """Power-law densities in A/rtHz from 1 kHz to 100 MHz, as .noise writes them,
+    each given as (pA/rtHz at 100 kHz, slope)."""
+    frequency = 10 ** np.linspace(3, 8, 5 * points + 1)
+    for name, (level, slope) in (("noise.txt", mid), ("noise255.txt", full)):
+        write(folder / name, frequency, [level * 1e-12 * (frequency / 1e5) ** slope])
+
+
+def test_noise_at_both_codes_and_three_frequencies(tmp_path, capsys):
+    # a power law is a straight line on log scales, so the densities between the
+    # points (7 a decade) are exact: 20 f^-0.25 and 200 f^-0.5 from 100 kHz
+    spectra(tmp_path, (20.0, -0.25), (200.0, -0.5), points=7)
+    posts.noise(tmp_path)
+    figures = printed(capsys)
+    expected = {
+        "noise_100k_pa": 20.0, "noise_1meg_pa": 20.0 * 10 ** -0.25, "noise_10meg_pa": 20.0 * 10 ** -0.5,
+        "noise255_100k_pa": 200.0, "noise255_1meg_pa": 200.0 * 10 ** -0.5, "noise255_10meg_pa": 20.0,
+    }
+    assert set(figures) == set(expected)
+    for name, value in expected.items():
+        assert figures[name] == [pytest.approx(value, rel=1e-5)], name
+
+
+def test_noise_records_are_not_swapped(tmp_path, capsys):
+    spectra(tmp_path, (200.0, -0.5), (20.0, -0.25))
+    posts.noise(tmp_path)
+    figures = printed(capsys)
+    assert figures["noise_100k_pa"] == [pytest.approx(200.0, rel=1e-5)]
+    assert figures["noise255_10meg_pa"] == [pytest.approx(20.0 * 10 ** -0.5, rel=1e-5)]
+
+
+@pytest.mark.parametrize("damage", ["missing", "short", "negative", "garbled"])
+def test_noise_without_a_full_scale_spectrum_fails(tmp_path, capsys, damage):
+    spectra(tmp_path, (20.0, -0.25), (200.0, -0.5))
+    path = tmp_path / "noise255.txt"
+    lines = path.read_text().splitlines()
+    if damage == "missing":
+        path.unlink()
+    elif damage == "short":
+        # ends at 1 MHz, before the 10 MHz point
+        path.write_text("\n".join(lines[:61]) + "\n")
+    elif damage == "negative":
+        frequency, density = lines[40].split()
+        lines[40] = f"{frequency} -{density}"
+        path.write_text("\n".join(lines) + "\n")
+    else:
+        lines[40] = lines[40].replace("e", "x", 1)
+        path.write_text("\n".join(lines) + "\n")
+    assert posts.main(["noise", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+HIGH = 255 * 62.5e-6 / 8
+LOW = 255 * 62.5e-6 / 32
+
+
+def recovery_record(folder, windows, finals=(HIGH, LOW), end=100e-6):
+    """Full-scale current from 0 at power-up to HIGH, then to LOW at 50 us, on
+    50 ns steps. Each window's shape is a list of (amplitude in A, time
+    constant) terms that decay towards its final value."""
+    time = np.round(np.arange(round(end / 50e-9) + 1) * 50e-9, 15)
+    # ngspice writes its first point one small step after 0
+    time[0] = 0.5e-9
+    current = np.zeros_like(time)
+    for (edge, target), terms in zip(((0.0, HIGH), (posts.RANGE_CHANGE, LOW)), windows):
+        after = time > edge if edge else time >= edge
+        current[after] = target + sum(amplitude * np.exp(-(time[after] - edge) / tau) for amplitude, tau in terms)
+    write(folder / "recovery.txt", time, [current])
+    write(folder / "recovery_final.txt", [0, 1], [list(finals)])
+
+
+def clean(start, target, tau=2.2e-6):
+    return [(start - target, tau)]
+
+
+def test_recovery_of_a_clean_pole(tmp_path, capsys):
+    # 0.5 LSB of a 255 LSB step after tau ln(510), and of a 765 LSB step
+    # (high to low range) after tau ln(1530)
+    recovery_record(tmp_path, [clean(0.0, HIGH), clean(HIGH, LOW)])
+    posts.recovery(tmp_path)
+    figures = printed(capsys)
+    assert figures["recovery_power_up_us"] == [pytest.approx(2.2 * math.log(510), abs=0.01)]
+    assert figures["recovery_range_change_us"] == [pytest.approx(2.2 * math.log(1530), abs=0.01)]
+    assert figures["recovery_us"] == [pytest.approx(13.72, abs=0.01), pytest.approx(16.13, abs=0.01)]
+    assert max(figures["recovery_us"]) < 20
+    assert figures["recovery_power_up_end_lsb"] == [pytest.approx(0.0, abs=1e-4)]
+
+
+@pytest.mark.parametrize("slow, sign", [(0, 1), (1, 1), (0, -1), (1, -1)])
+def test_recovery_of_a_slow_tail(tmp_path, capsys, slow, sign):
+    # a 4 LSB tail with a 20 us time constant under a 0.5 us pole is within
+    # 0.5 LSB after 20 us ln 8 = 41.6 us, and still 4 exp(-2.5) = 0.33 LSB out
+    # when its 50 us window ends
+    windows = [clean(0.0, HIGH, 0.5e-6), clean(HIGH, LOW, 0.5e-6)]
+    lsb = (HIGH, LOW)[slow] / 255
+    windows[slow] = windows[slow] + [(sign * 4 * lsb, 20e-6)]
+    recovery_record(tmp_path, windows)
+    posts.recovery(tmp_path)
+    figures = printed(capsys)
+    name = ("recovery_power_up", "recovery_range_change")[slow]
+    other = ("recovery_power_up", "recovery_range_change")[1 - slow]
+    assert figures[f"{name}_us"] == [pytest.approx(20 * math.log(8), abs=0.01)]
+    assert figures[f"{other}_us"][0] < 4
+    assert max(figures["recovery_us"]) > 20
+    assert figures[f"{name}_end_lsb"] == [pytest.approx(sign * 4 * math.exp(-2.5), abs=1e-3)]
+
+
+@pytest.mark.parametrize("damage, error", [
+    ("swapped finals", ValueError),
+    ("one final", ValueError),
+    ("no finals", OSError),
+    ("short record", ValueError),
+    ("late start", ValueError),
+    ("garbled record", ValueError),
+])
+def test_recovery_without_its_inputs_fails(tmp_path, capsys, damage, error):
+    recovery_record(tmp_path, [clean(0.0, HIGH), clean(HIGH, LOW)])
+    if damage == "swapped finals":
+        recovery_record(tmp_path, [clean(0.0, HIGH), clean(HIGH, LOW)], finals=(LOW, HIGH))
+    elif damage == "one final":
+        write(tmp_path / "recovery_final.txt", [0], [[HIGH]])
+    elif damage == "no finals":
+        (tmp_path / "recovery_final.txt").unlink()
+    elif damage == "short record":
+        # a 60 us record ends inside the band, but short of its second window
+        recovery_record(tmp_path, [clean(0.0, HIGH), clean(HIGH, LOW)], end=60e-6)
+    elif damage == "late start":
+        lines = (tmp_path / "recovery.txt").read_text().splitlines()
+        (tmp_path / "recovery.txt").write_text("\n".join(lines[20:]) + "\n")
+    else:
+        lines = (tmp_path / "recovery.txt").read_text().splitlines()
+        lines[1500] = lines[1500].split()[0]
+        (tmp_path / "recovery.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(error):
+        posts.recovery(tmp_path)
+    assert posts.main(["recovery", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""

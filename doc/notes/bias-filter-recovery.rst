@@ -22,8 +22,10 @@ and 0.5 LSB needs more than six of them.
 Fix
 ---
 
-Both filter resistors are now rppd of 21 kohm, which stays within 2% over
-temperature, and the bench gives each step 10 us. At slow_cold the current
+Both filter resistors are now rppd of 21 kohm by their drawn size (19.4 kohm
+in the kit's model at 25 C), which stays within 2% over temperature, and the
+bench then gave each step 10 us (50 us today, with the final value from an
+operating point). At slow_cold the current
 is back within 0.5 LSB 2.7 us after power-up and after a change of RANGE
 (``signoff sim signoff/huesteer.toml recovery --corner slow_cold``). The
 noise at 100 kHz is unchanged at typical, since the bias noise cancels at

@@ -22,7 +22,7 @@ so the units ran 2.3 % (low) and 1.0 % (high) above their reference fingers.
 Fix
 ---
 
-The sources' gates take the lifted node vbnr, 31 kohm (rppd) below the
+The sources' gates take the lifted node vbnr, 29 kohm (rppd) below the
 reference cascodes' drains. One finger's worth of current (7.8 uA in either
 range: finger 8 in the high range, fingers 8 and 30 to 32 in the low range)
 returns through that resistor, which puts the cascode drains 0.2 V above the

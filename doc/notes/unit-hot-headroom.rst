@@ -31,5 +31,5 @@ V_GS 0.49 V at ss, 85 C). The lowest margin is now 21.7 mV (1-LSB cascode at
 ss, 1.08 V, 85 C, high range) and 27.4 mV (source at slow_cold, low range),
 and the full-scale supply sensitivity is 0.28 %/V at ss, 1.08 V, 85 C against
 10 %/V before (``signoff sim signoff/huesteer.toml headroom``, all corners).
-The projects rows ``headroom`` and ``headroom_hot`` hold the margin at 0 mV
+The project's rows ``headroom`` and ``headroom_hot`` hold the margin at 0 mV
 or more.
