@@ -1,4 +1,4 @@
-huesteer full-scale step settling, high range, 2 pF and 50 ohm on each output
+huesteer full-scale step settling, 2 pF and 50 ohm on each output
 .include circuits/core.spice
 
 * supplies and reference

@@ -25,22 +25,35 @@ XPL2 mb clkb pl vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ gmid_pmos slow_cold l=0.1
 XNL2 mb clk nl vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ gmid_nmos slow_cold l=0.13 gm/id 3, a fifth of the input stage
 XNL1 nl m vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ gmid_nmos slow_cold l=0.13 gm/id 3, a fifth of the input stage
 
+* drive buffers
+* The nand inputs take m and mb through two inverters, because m and mb float
+* for a moment at each clock edge and jump by up to 75 mV. Taken directly, that
+* jump coupled onto the switch gates and kicked the low-range output by 1 LSB.
+XNE1 em m vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 $ delay_inverter slow_cold fo2, light load on m
+XPE1 em m vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 $ delay_inverter slow_cold fo2, light load on m
+XND1 dp em vss vss sg13_lv_nmos w=1.48u l=0.13u ng=1 $ delay_inverter slow_cold fo2, into 5 um of nand gate
+XPD1 dp em vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=1 $ delay_inverter slow_cold fo2, into 5 um of nand gate
+XNE2 emb mb vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 $ delay_inverter slow_cold fo2, light load on mb
+XPE2 emb mb vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 $ delay_inverter slow_cold fo2, light load on mb
+XND2 dn emb vss vss sg13_lv_nmos w=1.48u l=0.13u ng=1 $ delay_inverter slow_cold fo2, into 5 um of nand gate
+XPD2 dn emb vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=1 $ delay_inverter slow_cold fo2, into 5 um of nand gate
+
 * switch drive
 * Each output is a three-input nand of its own input, the other output and
 * the other output delayed, so it falls only after the other has risen fully
-* and never while the other is low. The device gated by m or mb sits next to
+* and never while the other is low. The device gated by dp or dn sits next to
 * the output: with it lower in the stack, the inner nodes charge from the
 * rising gate and pull it 25 mV below the rail.
-XPP1 qp m vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ gmid_pmos slow_cold l=0.13 gm/id 3, 0.43 mA into 20 fF of switch gate
-XPP2 qp fn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ gmid_pmos slow_cold l=0.13 gm/id 3, holds qp while m and mb are both high
-XPP3 qp qn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ gmid_pmos slow_cold l=0.13 gm/id 3, holds qp while m and mb are both high
-XNP1 qp m np1 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ gmid_nmos slow_cold l=0.13 gm/id 3, stack of three, slow fall for the common node
+XPP1 qp dp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ gmid_pmos slow_cold l=0.13 gm/id 3, 0.43 mA into 20 fF of switch gate
+XPP2 qp fn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ gmid_pmos slow_cold l=0.13 gm/id 3, holds qp while dp and dn are both high
+XPP3 qp qn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ gmid_pmos slow_cold l=0.13 gm/id 3, holds qp while dp and dn are both high
+XNP1 qp dp np1 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ gmid_nmos slow_cold l=0.13 gm/id 3, stack of three, slow fall for the common node
 XNP2 np1 qn np2 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ gmid_nmos slow_cold l=0.13 gm/id 3, stack of three, slow fall for the common node
 XNP3 np2 fn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ gmid_nmos slow_cold l=0.13 gm/id 3, stack of three, slow fall for the common node
-XPN1 qn mb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ gmid_pmos slow_cold l=0.13 gm/id 3, 0.43 mA into 20 fF of switch gate
-XPN2 qn fp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ gmid_pmos slow_cold l=0.13 gm/id 3, holds qn while m and mb are both high
-XPN3 qn qp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ gmid_pmos slow_cold l=0.13 gm/id 3, holds qn while m and mb are both high
-XNN1 qn mb nn1 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ gmid_nmos slow_cold l=0.13 gm/id 3, stack of three, slow fall for the common node
+XPN1 qn dn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ gmid_pmos slow_cold l=0.13 gm/id 3, 0.43 mA into 20 fF of switch gate
+XPN2 qn fp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ gmid_pmos slow_cold l=0.13 gm/id 3, holds qn while dp and dn are both high
+XPN3 qn qp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ gmid_pmos slow_cold l=0.13 gm/id 3, holds qn while dp and dn are both high
+XNN1 qn dn nn1 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ gmid_nmos slow_cold l=0.13 gm/id 3, stack of three, slow fall for the common node
 XNN2 nn1 qp nn2 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ gmid_nmos slow_cold l=0.13 gm/id 3, stack of three, slow fall for the common node
 XNN3 nn2 fp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ gmid_nmos slow_cold l=0.13 gm/id 3, stack of three, slow fall for the common node
 

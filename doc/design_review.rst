@@ -3,7 +3,9 @@ Design review
 
 Before design work the plan was checked against the specification alone for
 faults that a concrete case can show, and it was changed where a finding held.
-A second reading of the plan added cases S1 and S2. The table gives each
+A second reading of the plan added cases S1 and S2, and the review of the
+first circuit and of the plan for the drawn array added R10 to R15 and P2,
+each reproduced on the circuit before it was written down. The table gives each
 failing case, its severity, the fix and the test or run that covers it.
 
 .. list-table::
@@ -65,7 +67,8 @@ failing case, its severity, the fix and the test or run that covers it.
      - The drawn array's DRC and LVS had no configuration of their own.
      - serious
      - signoff/array.toml of kind analog for the drawn array.
-     - not built yet, listed in signoff/pending
+     - drc, lvs and pex of the array in signoff/array.toml, and the planted
+       fault ``layout_strap`` caught by lvs
    * - R8
      - The settling row's clock edge was ambiguous.
      - minor
@@ -76,15 +79,19 @@ failing case, its severity, the fix and the test or run that covers it.
      - Headroom was budgeted at -40 C only.
      - minor
      - Sizing tables at ss, 1.08 V, 85 C, source V_DSsat sized there.
-     - sizing tables (slow_hot); the crossing runs are not run yet
+     - sizing tables (slow_hot), the headroom bench at ss, 1.08 V, 85 C
+       (project row ``headroom_hot``) and the crossing runs in the
+       verification document
    * - S1
      - LVS cannot see units strapped to the wrong MSB source, because every
        source still has four identical units, and the model takes its map
        from the floorplan rather than from the layout.
      - serious
-     - The layout's unit-to-source map is to be read from the drawn array
-       and compared with the floorplan, with a planted swap of two units.
-     - not built yet (no layout), listed in signoff/pending
+     - The map bench reads every slot's drain net and driving fingers from
+       the drawn array and compares them with the floorplan.
+     - map bench (project row ``map`` in signoff/array.toml) and the planted
+       fault ``layout_swap``, which LVS passes and the map row catches. The
+       model's own reading of the map waits for the model.
    * - S2
      - The sum IOUTP + IOUTN does not depend on steering, so a leaking off
        switch would leave ``function_typical`` at 0% with a 4% low
@@ -94,3 +101,56 @@ failing case, its severity, the fix and the test or run that covers it.
        bench prints the differential full scale at codes 255 and 0.
      - dac bench, figure ``diff_fullscale_error_pct`` (project row
        ``diff_fullscale``), both ranges at typical
+   * - R10
+     - Bias noise reaches the output at every code but mid-scale: 216
+       pA/rtHz at code 255 and 100 kHz (high range) against 19 at code 128.
+     - minor
+     - No fix in this circuit. A plain RC filter cannot reach 40 pA/rtHz
+       while the bias recovers within 20 us. The bench prints the code-255
+       figures and the datasheet plots noise against code.
+     - noise bench, figures ``noise255_*`` in both ranges, stretch row
+       ``noise_fullscale`` (missed, printed) and row ``noise_dc255``
+   * - R11
+     - The unit's cascode leaves saturation at ss, 1.08 V, 85 C (85 mV below
+       vdsat, 105 mV in the 1-LSB cell), and the full scale moves by 10 % of
+       itself per volt of VDD.
+     - serious
+     - Source 2.5/4 um with the old finger's matching, cascode 2.5/0.2 um,
+       switches three times wider, and a lifted reference diode so the
+       reference cascodes stay saturated at fast_hot.
+     - headroom bench, project rows ``headroom`` (every corner) and
+       ``headroom_hot`` (ss, 1.08 V, 85 C), figure ``supply_pct_per_v``
+   * - R12
+     - Each clock edge kicks the output by about 1 LSB in the low range, so
+       the low-range step reads 12.5 ns against 3.5 ns.
+     - serious
+     - The latch's output stage takes its clocked nodes through two
+       inverters, so their jump at each clock edge no longer reaches the
+       switch gates (0.01 to 0.02 LSB left).
+     - settling bench at ``high_range = 0``, project row ``settling_low``
+   * - R13
+     - The spectrum takes no window and checks no coherence.
+     - minor
+     - waits for the model, which is the first user of long spectra
+     - not built yet, listed in signoff/pending with the model
+   * - R14
+     - The linearity bench's ``lsb_ua`` was the differential LSB.
+     - minor
+     - The post prints the cell LSB as ``lsb_ua`` and the differential LSB
+       as ``diff_lsb_ua``.
+     - linearity post's pytest cases in both ranges
+   * - R15
+     - The recovery bench takes its final value from the last 0.5 us of a
+       10 us window, so a slow tail reads as recovered.
+     - minor
+     - Windows of 50 us after power-up and after the RANGE change, each
+       judged against an operating point in its own range.
+     - recovery post's pytest cases with a 20 us tail (fails) and a clean
+       2.2 us pole (passes)
+   * - P2
+     - Probes of vds and vdsat inside the extracted array vanish, and a
+       minimum over all extracted devices would take in the dummies.
+     - serious
+     - The headroom row reads a bench of its own that holds the schematic
+       unit, its switch and the bias.
+     - headroom bench
