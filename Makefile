@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout tables netlists test sim check signoff pending clean mismatch
+.PHONY: all rtl layout tables netlists test sim check signoff pending clean mismatch crossing
 
 all: rtl netlists layout
 
@@ -30,7 +30,7 @@ netlists:
 test:
 	$(PYTHON) -m pytest -q tests
 
-sim: rtl
+sim: rtl layout
 	$(SIGNOFF) sim signoff/huesteer.toml dac --corner typical --samples 0
 	$(SIGNOFF) sim signoff/huesteer.toml fullscale --corner typical --samples 0
 
@@ -59,6 +59,17 @@ mismatch:
 		$(foreach corner,$(MISMATCH_CORNERS),$(MISMATCH_OUT)/linearity-$(corner)/spec/values.csv \
 		$(MISMATCH_OUT)/fullscale-$(corner)/spec/values.csv) > $(MISMATCH_OUT)/summary.txt || status=1; \
 	cat $(MISMATCH_OUT)/summary.txt; exit $$status
+
+# outside CI: the shortest benches at the crossing corners of signoff/crossing/corners.toml
+CROSSING ?= ss_1v08_hot,ff_1v08_hot,ss_cold_bcs,ff_cold_wcs,tt_wcs,tt_bcs
+crossing: rtl layout
+	mkdir -p build/crossing
+	cat signoff/huesteer.toml signoff/crossing/corners.toml > build/crossing/huesteer.toml
+	$(SIGNOFF) sim build/crossing/huesteer.toml headroom linearity settling noise --corner $(CROSSING) \
+		--samples 0 --at high_range=0,1 -j 6 --out build/crossing/ranged
+	$(SIGNOFF) sim build/crossing/huesteer.toml fullscale recovery --corner $(CROSSING) \
+		--samples 0 -j 6 --out build/crossing/fixed
+	$(SIGNOFF) sim build/crossing/huesteer.toml fullscale --corner ff_1v08_hot --samples 30 -j 6 --out build/crossing/ratio
 
 pending:
 	@cat signoff/pending

@@ -132,7 +132,7 @@ failing case, its severity, the fix and the test or run that covers it.
      - The spectrum takes no window and checks no coherence.
      - minor
      - waits for the model, which is the first user of long spectra
-     - not built yet, listed in signoff/pending with the model
+     - not built yet, listed in signoff/pending (``spectrum_coherence``)
    * - R14
      - The linearity bench's ``lsb_ua`` was the differential LSB.
      - minor

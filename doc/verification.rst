@@ -3,7 +3,9 @@ Verification
 
 Every transistor row is held by a plain ngspice deck in ``benches/``, run by
 ``signoff run signoff/huesteer.toml`` at the typical, slow_cold and fast_hot
-corners. Post steps in ``huesteer/posts.py`` turn each deck's records into
+corners. Every bench that holds the unit array simulates the capacitance-only
+extraction of the drawn array (``build/layout/array.gds``), and the array's
+own DRC, LVS, extraction and map run in ``signoff run signoff/array.toml``. Post steps in ``huesteer/posts.py`` turn each deck's records into
 figures through ``huesteer/measure.py``. Every simulation runs with
 method=gear, reltol=1e-4 and rshunt=1e10, and reads currents through zero-volt
 sources or switch drain currents.
@@ -30,9 +32,20 @@ Benches
      - ``ifs_high_ma``, ``ifs_low_ma``, ``ratio``
    * - settling
      - core, 200 MHz clock, lines from kit buffers, 50 ohm and 2 pF on each
-       output
+       output, both ranges
      - full-scale steps up and down, timed from the falling CLK edge at the pin
      - ``settle_ns``, ``cm_dip_mv`` over all 20 common nodes
+   * - headroom
+     - bias with one schematic cell of 16, 4 and 1 LSB, each on its switch,
+       code 255, on-side output at VDD less 255 I_LSB through 50 ohm
+     - operating point, then the supply and both outputs 50 mV higher
+     - ``headroom_mv`` (lowest vds - vdsat of any source or cascode),
+       ``supply_pct_per_v`` (the cells' current against VDD)
+   * - map
+     - the drawn array's GDS and its extracted netlist
+     - reads every slot's drain net and driving fingers through KLayout's
+       netlist extraction and compares them with the floorplan
+     - ``map_differences``
    * - noise
      - core, clock low, noiseless loads
      - operating point and .noise of the differential output at code 128,
@@ -55,7 +68,7 @@ Benches
      - ``power_mw``
    * - dac
      - whole circuit with the decoder in Icarus, 2 pF on each output
-     - codes 255 and 0 held, then a 64-sample coherent sine of 7 cycles, D
+     - codes 255 and 0 held, then a 32-sample coherent sine of 7 cycles, D
        launched after the falling CLK edge
      - ``fullscale_error_pct``, ``diff_fullscale_error_pct``, ``error_lsb``
    * - decoder
@@ -71,67 +84,159 @@ CPU time
 --------
 
 The times below are the wall times of each simulation in the whole sign-off
-run on commit 1ac07b6, with eight simulations sharing eight cores, so a run
-alone is somewhat faster (the dac bench alone took 8.6 minutes at typical).
-That run took 15.9 minutes and 109 CPU minutes in all.
+run of ``signoff/huesteer.toml`` on the circuits of commit 6823427, with up to
+eight simulations sharing eight cores, so a run alone is faster. That run took
+46.2 minutes and 311 CPU minutes, of which the spec check took 41.3 minutes
+and the planted faults 4.9. Its dac bench still had the 64-sample sine, and
+each of its six runs took 26 to 29 minutes, against 11 minutes on the first
+circuit: the switches are three times wider, each latch has four more
+inverters, and the extracted array carries its 360 shorted dummy devices. The
+sine was then cut to 32 samples, as the CPU plan allows.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
      - runs
-     - one run at typical
+     - one run
      - all runs
-     - plan
    * - linearity
      - 60
-     - 12 s
-     - 10.5 min
-     - 18 min
+     - 20 to 75 s
+     - 49.8 min
    * - fullscale
      - 30
-     - 18 s
-     - 8.1 min
-     - 6 min
+     - 34 to 70 s
+     - 26.8 min
    * - settling
      - 6
-     - 90 s
-     - 9.1 min
-     - 6 min with noise and recovery
+     - 223 to 289 s
+     - 24.7 min
    * - noise
-     - 3
-     - 11 s
-     - 0.6 min
-     -
+     - 6
+     - 33 to 76 s
+     - 4.8 min
    * - recovery
      - 3
-     - 53 s
-     - 2.5 min
-     -
+     - 97 to 118 s
+     - 5.5 min
+   * - headroom
+     - 8
+     - 1 to 2 s
+     - 0.2 min
    * - power
      - 2
-     - 190 s
-     - 6.3 min
-     - 4 min
-   * - dac
+     - 509 to 541 s
+     - 17.5 min
+   * - dac, 64-sample sine
      - 6
-     - 664 s
-     - 63.7 min
-     - 24 min
+     - 1580 to 1764 s
+     - 170 min
+   * - dac, 32-sample sine
+     - 6
+     - 799 to 918 s
+     - 85.6 min
    * - decoder and flow
      - 2
-     - 1 s and 80 s, each run alone
+     - 1 s and 80 s
      - 1.4 min
-     - 9 min
-   * - planted faults
+   * - planted faults of huesteer.toml
      - 2
      -
-     - 1.6 min
-     - 20 min
+     - 4.9 min
+   * - signoff/array.toml whole (DRC, LVS, extraction, map, two faults)
+     - 1
+     - 22 s
+     - 0.9 CPU min
 
-The dac bench is the one that misses its plan, by a factor of 2.7, because
-every one of its 75 clock periods switches the clock tree and all 20
-latches.
+Crossing corners
+----------------
+
+Outside CI, each block's shortest bench ran once without mismatch at the
+crossing corners of ``signoff/crossing/corners.toml``, appended to a copy of
+``signoff/huesteer.toml``, on commit 6823427 with the extracted array. The
+commands were ``signoff sim build/crossing/huesteer.toml headroom linearity
+--corner C --samples 0 --at high_range=0,1``, the same for ``settling noise``,
+and ``signoff sim build/crossing/huesteer.toml fullscale`` and ``recovery``
+with ``--samples 0``, for the six corners below. ``make crossing`` runs the
+same set. The headroom and linearity runs were made again after the latch
+change, because they had first run on a tree whose latch was being edited.
+Figures are given as low range / high range where the bench runs both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - headroom (mV)
+     - supply sensitivity (%/V)
+     - settling (ns)
+     - deepest common-node dip (mV)
+     - noise at 100 kHz, code 128, high (pA/rtHz)
+     - noise at 100 kHz, code 255, high / low (pA/rtHz)
+     - recovery (us)
+     - range ratio
+   * - ``ss_1v08_hot`` (ss, 1.08 V, 85 C, passives wcs)
+     - 83 / 21.7
+     - -1.4 / 0.28
+     - 1.9 / 1.53
+     - 25.4
+     - 19.4
+     - 242 / 104
+     - 4.25
+     - 3.969
+   * - ``ff_1v08_hot`` (ff, 1.08 V, 85 C, passives bcs)
+     - 111 / 73.6
+     - -0.12 / 0.24
+     - 1.58 / 1.17
+     - 23.6
+     - 19.2
+     - 235 / 99.1
+     - 3.59
+     - 3.9629
+   * - ``ss_cold_bcs`` (ss, 1.08 V, -40 C, passives bcs)
+     - 27.4 / 42.2
+     - -1.8 / 0.22
+     - 1.79 / 1.48
+     - 25.7
+     - 20.4
+     - 265 / 112
+     - 3.3
+     - 3.9745
+   * - ``ff_cold_wcs`` (ff, 1.32 V, -40 C, passives wcs)
+     - 68.1 / 88.6
+     - -0.039 / 0.076
+     - 1.18 / 0.807
+     - 29.7
+     - 20.1
+     - 290 / 124
+     - 4.34
+     - 3.9802
+   * - ``tt_wcs`` (tt, 1.2 V, 25 C, passives wcs)
+     - 78.6 / 102
+     - -0.46 / 0.11
+     - 1.47 / 1.07
+     - 25.8
+     - 19.9
+     - 266 / 114
+     - 4.27
+     - 3.9772
+   * - ``tt_bcs`` (tt, 1.2 V, 25 C, passives bcs)
+     - 78.6 / 102
+     - -0.28 / 0.12
+     - 1.47 / 1.07
+     - 25.8
+     - 19.9
+     - 251 / 106
+     - 3.44
+     - 3.9765
+
+Every row is met at every crossing corner except the stretch row
+``noise_fullscale`` (40 pA/rtHz at code 255), which every corner misses, as it
+does at the CI corners. Linearity without mismatch stays under 0.01 LSB.
+The range ratio with 30 fixed-seed mismatch samples at ``ff_1v08_hot``, where
+its margin was thinnest, reads 3.9365 to 3.9806, mean 3.960, sigma 0.0111
+(``signoff sim build/crossing/huesteer.toml fullscale --corner ff_1v08_hot
+--samples 30``). The dac and power benches were not run at the crossings.
 
 Mismatch sweep
 --------------
@@ -171,5 +276,62 @@ whole sweep needs about 90 CPU minutes, or 15 minutes at six runs at a time.
 Results
 ~~~~~~~
 
-The sweep has not been run yet. Its results for the final circuit will be
-given here.
+``make mismatch`` ran on the extracted array with the circuits of commit
+6823427 (the runs started on commit aee82b6 while the latch's output stage was
+being buffered, a change that the DC benches, with the latches transparent,
+do not see). Linearity is the low range, with 30 samples at each corner. No
+sample misses a limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - row
+     - mean
+     - sigma
+     - worst (sample)
+   * - typical
+     - dnl
+     - 0.162 LSB
+     - 0.052 LSB
+     - 0.319 LSB (29)
+   * - typical
+     - inl
+     - 0.220 LSB
+     - 0.074 LSB
+     - 0.395 LSB (29)
+   * - typical
+     - range ratio
+     - 3.974
+     - 0.013
+     - 3.946 (20)
+   * - slow_cold
+     - dnl
+     - 0.195 LSB
+     - 0.063 LSB
+     - 0.383 LSB (29)
+   * - slow_cold
+     - inl
+     - 0.264 LSB
+     - 0.090 LSB
+     - 0.476 LSB (29)
+   * - slow_cold
+     - range ratio
+     - 3.971
+     - 0.015
+     - 3.937 (20)
+   * - fast_hot
+     - dnl
+     - 0.137 LSB
+     - 0.044 LSB
+     - 0.271 LSB (29)
+   * - fast_hot
+     - inl
+     - 0.187 LSB
+     - 0.062 LSB
+     - 0.336 LSB (29)
+   * - fast_hot
+     - range ratio
+     - 3.959
+     - 0.011
+     - 3.936 (20)

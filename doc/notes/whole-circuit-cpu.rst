@@ -26,3 +26,22 @@ step, so the time step follows the edges. The power figure moved by 0.01%
 2.3 minutes, when the deck of ``signoff sim signoff/huesteer.toml power
 --corner typical --samples 0`` was simulated again directly in ngspice with xtrtol set. The dac bench still takes about 8.5 minutes a run, over the
 plan's 4, so the six dac runs are the longest part of a sign-off run.
+
+Second failure
+--------------
+
+Once the switches were three times wider, each latch had four more
+inverters and the array was simulated from its extraction (with its 360
+shorted dummy devices), each dac run took 26 to 29 minutes in a whole
+sign-off run on eight cores, and the run took 46 minutes against the 30 that
+CI aims at (``signoff run signoff/huesteer.toml`` on the circuits of commit
+6823427).
+
+Second fix
+----------
+
+The dac bench's coherent sine is 32 samples of 7 cycles instead of 64, which
+the CPU plan names as the first cut. The six dac runs then took 13 to 15
+minutes each and 86 CPU minutes together (``signoff sim
+signoff/huesteer.toml dac``), and the function row still reads under 0.01 LSB
+at every corner.

@@ -14,7 +14,7 @@ and each output drives 50 ohm to VDD.
  D[7:0] --> decoder (SystemVerilog, sg13g2_stdcell, VDDD) --> 20 cell lines --> 20 latches --> 20 switch pairs --> IOUTP / IOUTN
  CLK -----> clock buffer (VDD) --> latch clocks ------------------------^                  ^
                    \--> decoder clock                                                      | 20 cell currents
- IREF, RANGE --> bias (cascode mirror, cap_cmim filters) --> VBN, VBC --> unit array (65 units, spares and a dummy ring)
+ IREF, RANGE --> bias (cascode mirror, cap_cmim filters) --> VBN, VBC --> unit array (65 units, spares and a dummy ring, drawn)
 ```
 
 D is sampled on the rising edge of the decoder clock, which comes from the
@@ -40,56 +40,95 @@ partner has turned on, so the common node of a pair never loses its path.
 
 ## Results
 
-Every figure below comes from the sign-off run (`signoff run
-signoff/huesteer.toml`) that `.ci/run` made on a clean clone of commit fedf112
-on 2026-12-22, which ended in SIGNOFF OPEN. Every transistor
-figure is from the SPICE schematics with estimated wire loads. No layout is
-drawn yet, so none is extracted, and the rows that the real-number model gives
-are not built. The corners are typical (tt, 1.2 V, 25 C), slow_cold (ss,
-1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs).
-Linearity and the range ratio are the worst of 10 fixed-seed mismatch samples.
+The figures below come from `signoff run signoff/huesteer.toml` and `signoff
+run signoff/array.toml` on the circuits of commit 6823427 (2026-12-22), run
+whole on this machine, which ended in SIGNOFF OPEN and SIGNOFF PASS. The rows
+of the whole-circuit dac bench come from `signoff sim signoff/huesteer.toml
+dac` after its sine was shortened to 32 samples, named below as the dac run.
+Every bench that holds the unit array simulates the capacitance-only
+extraction of the drawn array, and every other block is its SPICE schematic
+(the headroom bench holds the schematic unit). The rows that the real-number
+model gives are not built. The corners are typical (tt, 1.2 V, 25 C),
+slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C,
+passives bcs). Linearity and the range ratio are the worst of 10 fixed-seed
+mismatch samples at each corner.
 
 | row | specification | typical | worst corner | source |
 |---|---|---|---|---|
-| DNL, high / low range | at most 0.7 LSB | 0.125 / 0.250 LSB | 0.305 LSB (slow_cold, low) | schematic, mismatch |
-| INL, high / low range | at most 1.0 LSB | 0.198 / 0.351 LSB | 0.420 LSB (slow_cold, low) | schematic, mismatch |
-| full-scale settling to 0.5 LSB from the falling CLK edge, 2 pF | at most 3.5 ns | 0.861 ns | 0.958 ns (slow_cold) | schematic |
-| output noise at 100 kHz, code 128 | at most 40 pA/rtHz | 19.3 pA/rtHz | 19.5 pA/rtHz (slow_cold) | schematic, estimate from .noise with the code held |
-| output noise at 10 MHz (stretch) | 15 pA/rtHz | 11.9 pA/rtHz | 12.2 pA/rtHz (fast_hot) | schematic, estimate from .noise with the code held |
-| high over low full scale | 3.92 to 4.08 | 3.965 to 4.000 | 3.941 (fast_hot) | schematic, mismatch |
-| supply power, high range | at most 6.5 mW | 2.94 mW | | schematic, whole circuit |
-| supply power, low range | at most 2.6 mW | 1.11 mW | | schematic, whole circuit |
-| full-scale current against 255/256 of 32 or 8 IREF, high / low | at most 2% | 0.21 / 0.30% | | schematic, whole circuit |
-| differential full scale at codes 255 and 0, high / low | at most 2% | 0.21 / 0.30% | | schematic, whole circuit |
-| largest error against the endpoint line, coherent sine | at most 0.5 LSB | 0.0038 LSB | 0.0062 LSB (slow_cold, high) | schematic, whole circuit, no mismatch |
-| deepest common-node dip in a full-scale step | at most 50 mV | 26.2 mV (low range) | 27.0 mV (fast_hot, low) | schematic |
-| DC differential current at code 128, noise bench | 0.95 to 1.05 LSB | 0.998 LSB | 0.996 LSB (slow_cold) | schematic |
-| recovery after power-up and a RANGE change | at most 20 us | 2.72 us | 2.72 us (typical) | schematic |
+| DNL, high / low range | at most 0.7 LSB | 0.149 / 0.240 LSB | 0.291 LSB (slow_cold, low) | extracted array, mismatch |
+| INL, high / low range | at most 1.0 LSB | 0.211 / 0.344 LSB | 0.412 LSB (slow_cold, low) | extracted array, mismatch |
+| full-scale settling to 0.5 LSB from the falling CLK edge, 2 pF, high range | at most 3.5 ns | 1.07 ns | 1.48 ns (slow_cold) | extracted array |
+| the same, low range (project row) | at most 3.5 ns | 1.47 ns | 1.79 ns (slow_cold) | extracted array |
+| output noise at 100 kHz, code 128 | at most 40 pA/rtHz | 19.9 pA/rtHz | 20.4 pA/rtHz (slow_cold) | extracted array, estimate from .noise with the code held |
+| output noise at 10 MHz (stretch) | 15 pA/rtHz | 13.4 pA/rtHz | 13.7 pA/rtHz (fast_hot) | the same |
+| output noise at 100 kHz, code 255, high / low (stretch, project row) | 40 pA/rtHz | 259 / 110 pA/rtHz, missed | 281 pA/rtHz (slow_cold, high) | the same |
+| high over low full scale | 3.92 to 4.08 | 3.966 to 3.998 | 3.952 (fast_hot) | extracted array, mismatch |
+| supply power, high range | at most 6.5 mW | 3.12 mW | | whole circuit, extracted array |
+| supply power, low range | at most 2.6 mW | 1.28 mW | | whole circuit, extracted array |
+| full-scale current against 255/256 of 32 or 8 IREF, high / low | at most 2% | 0.249 / 0.330% | | dac run, whole circuit, extracted array |
+| differential full scale at codes 255 and 0, high / low | at most 2% | 0.249 / 0.330% | | dac run, whole circuit, extracted array |
+| largest error against the endpoint line, coherent sine | at most 0.5 LSB | 0.0090 LSB | 0.0096 LSB (fast_hot, high) | dac run, whole circuit, extracted array, no mismatch |
+| lowest vds - vdsat of a unit source or cascode at code 255 (project row) | at least 0 mV | 101.8 / 78.6 mV | 27.4 mV (slow_cold, low); 21.7 mV at ss, 1.08 V, 85 C, high | schematic unit |
+| deepest common-node dip in a full-scale step | at most 50 mV | 25.8 mV | 27.3 mV (fast_hot, high) | extracted array |
+| DC differential current at code 128 / 255, noise bench | 0.95 to 1.05 / 242 to 268 LSB | 0.997 / 254.4 LSB | 0.993 (slow_cold) / 257.4 LSB (fast_hot, low) | extracted array |
+| recovery after power-up and a RANGE change | at most 20 us | 3.85 us | 4.03 us (slow_cold) | extracted array |
 | decoder bench mismatches and unknown outputs after reset | 0 | 0 and 0 | | Icarus |
 | decoder flow: violations, slack slow / fast at 5% derate | 0, at least 0 ns | 0, 0.710 / 0.361 ns | | routed, OpenROAD |
+| array: DRC errors, LVS, unit-to-source map differences | 0, match, 0 | 0, match, 0 | | drawn layout |
 | gradient INL, bowl ratio, model agreement, SFDR | rows 6 to 8 | not built | | model not written |
 
+The full-scale current moves with VDD by 0.12 %/V in the high range and
+-0.36 %/V in the low range at typical, and by at most 0.28 %/V (high) and
+-1.84 %/V (low) at the other corners and at ss, 1.08 V, 85 C (headroom bench,
+bias with one cell of each weight). The crossing corners and a 30-sample
+mismatch sweep, run outside CI, are recorded in `doc/verification.rst`.
+
 The pending list, `signoff/pending`, names every row, cell and fault that is
-not built yet. The planted faults built so far (a low-range diode finger left
-open, two decoder column lines swapped) are both caught.
+not built yet, and the unmet stretch row. The planted faults built so far (a
+low-range diode finger left open, two decoder column lines swapped, a unit's
+drain strapped to the neighbouring source, two units of different sources
+swapped in the layout) are all caught.
+
+## Unit array
+
+![unit array](doc/array_layout.png)
+
+The array is drawn by `layout/array.py` (gdstk) from the floorplan in
+`huesteer/floorplan.py`, on a 10 by 11 grid of 10.53 by 9.36 um slots with a
+ring of dummy units. Every unit has the same orientation, VBN and VBC run
+along the rows, and every source's drain strap has the same length. The GDS
+is built by `make layout` into `build/layout/` and is not committed;
+`layout/render.py` draws the picture above.
+
+| figure | value |
+|---|---|
+| area | 13008 um^2 (119.4 by 108.9 um) |
+| wiring capacitance, all nets | 1514 fF |
+| each MSB source's drain net | 70 to 77 fF |
+| VBN / VBC | 759 / 280 fF |
 
 ## Commands
 
 The project needs the `signoff` command of this machine, ngspice 45 with
-XSPICE and d_cosim, Icarus Verilog, Yosys, OpenROAD-flow-scripts and the IHP
-SG13G2 kit under `$PDK_ROOT`. Only a `signoff run` that ends in SIGNOFF PASS
+XSPICE and d_cosim, Icarus Verilog, Yosys, OpenROAD-flow-scripts, KLayout's
+Python module, gdstk from PyPI and the IHP SG13G2 kit under `$PDK_ROOT`. Only a `signoff run` that ends in SIGNOFF PASS
 is signed off; SIGNOFF OPEN means that every failure stands in
 `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make sim` | builds the decoder image and runs the whole DAC at the typical corner in both ranges, printing its figures |
+| `make sim` | builds the decoder image and the array's GDS and runs the whole DAC at the typical corner in both ranges, printing its figures |
 | `make check` | builds everything, runs the pytest cases, runs `signoff run` whole on every configuration in `signoff/` and prints `signoff/pending` |
 
 `.ci/run` installs what it uses and calls `make check`. Other targets:
 `make tables` (gm/ID and delay tables in `build/sizing/`), `make netlists`
 (regenerates the array netlist and the whole-circuit decks and checks that
-they equal the committed ones) and `make test`.
+they equal the committed ones), `make test`, `make layout` (the array's GDS in
+`build/layout/`), and two runs outside CI whose results stand in
+`doc/verification.rst`: `make mismatch` (low-range linearity and the range
+ratio over 30 fixed-seed samples at each corner) and `make crossing` (each
+block's shortest bench at the crossing corners of
+`signoff/crossing/corners.toml`).
 
 ## Layout of the repository
 
@@ -99,8 +138,9 @@ they equal the committed ones) and `make test`.
 | `benches/` | plain ngspice decks, one for each transistor row, and the decoder's Icarus testbench |
 | `rtl/` | the decoder |
 | `flow/` | the decoder's stock OpenROAD flow and SDC |
-| `huesteer/` | floorplan and switching order, measurement, bench post-processing, generators |
+| `huesteer/` | floorplan and switching order, measurement, bench post-processing, mismatch sweep summary, generators |
+| `layout/` | the array's gdstk script, its map bench and its picture |
 | `sizing/` | gm/ID and delay tables built in ngspice |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `signoff/` | sign-off configurations (the models configuration and the drawn array's), the locked limits, the crossing corners and the pending list |
 | `doc/` | design review and design notes |
 | `tests/` | pytest cases, with their inputs in `tests/cases/` |
