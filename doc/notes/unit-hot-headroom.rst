@@ -33,3 +33,14 @@ and the full-scale supply sensitivity is 0.28 %/V at ss, 1.08 V, 85 C against
 10 %/V before (``signoff sim signoff/huesteer.toml headroom``, all corners).
 The project's rows ``headroom`` and ``headroom_hot`` hold the margin at 0 mV
 or more.
+
+Cost
+----
+
+The wider switches carry three times the gate-drain charge. In a low-range
+full-scale step at typical the differential output first moves about 140 LSB
+(27 mV) the wrong way, 0.3 ns after the falling edge, before it settles
+within 0.5 LSB 1.47 ns after that edge, and each common node rises by about
+170 mV for a moment (settling bench of the whole sign-off run on the
+circuits of commit 6823427). No row judges that excursion yet; the glitch
+impulse at the major carries is the figure that will.
