@@ -91,7 +91,10 @@ and the planted faults 4.9. Its dac bench still had the 64-sample sine, and
 each of its six runs took 26 to 29 minutes, against 11 minutes on the first
 circuit: the switches are three times wider, each latch has four more
 inverters, and the extracted array carries its 360 shorted dummy devices. The
-sine was then cut to 32 samples, as the CPU plan allows.
+sine was then cut to 32 samples, as the CPU plan allows. With it, the
+clean-clone ``.ci/run`` on commit aaa4579 (empty HOME, eight cores) took 34.1
+minutes and 240 CPU minutes, of which the spec check of huesteer.toml took
+28.2 minutes, so CI is still over its 30-minute aim.
 
 .. list-table::
    :header-rows: 1
