@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout tables netlists test sim check signoff pending clean mismatch crossing
+.PHONY: all rtl layout tables netlists test sim check signoff pending clean mismatch crossing longrun datasheet
 
 all: rtl netlists layout
 
@@ -70,6 +70,27 @@ crossing: rtl layout
 	$(SIGNOFF) sim build/crossing/huesteer.toml fullscale recovery --corner $(CROSSING) \
 		--samples 0 -j 6 --out build/crossing/fixed
 	$(SIGNOFF) sim build/crossing/huesteer.toml fullscale --corner ff_1v08_hot --samples 30 -j 6 --out build/crossing/ratio
+
+# outside CI: the model over many fixed seeds, unit sigma from the schematic unit's own mismatch runs
+LONGRUN_SEEDS ?= 200
+LONGRUN_CORNERS ?= typical slow_cold fast_hot
+LONGRUN_UNIT_SAMPLES ?= 30
+LONGRUN_OUT ?= build/longrun
+longrun: rtl layout
+	@mkdir -p $(LONGRUN_OUT); status=0; for corner in $(LONGRUN_CORNERS); do \
+		$(SIGNOFF) sim signoff/huesteer.toml model --corner $$corner --samples 0 \
+			--out $(LONGRUN_OUT)/model-$$corner || status=1; \
+		$(SIGNOFF) sim signoff/huesteer.toml unitmatch --corner $$corner --samples $(LONGRUN_UNIT_SAMPLES) \
+			--at high_range=0,1 -j 6 --out $(LONGRUN_OUT)/unit-$$corner || status=1; \
+	done; \
+	$(PYTHON) -m huesteer.longrun --seeds $(LONGRUN_SEEDS) --corners "$(LONGRUN_CORNERS)" \
+		--runs $(LONGRUN_OUT) > $(LONGRUN_OUT)/summary.txt || status=1; \
+	cat $(LONGRUN_OUT)/summary.txt; exit $$status
+
+# datasheet plots, redrawn from the records of the last whole signoff run
+DATASHEET_RUN ?= build/signoff/huesteer
+datasheet:
+	$(PYTHON) -m huesteer.plots $(DATASHEET_RUN) doc --spectrum $(DATASHEET_RUN)/spec/model/typical/model_samples.txt
 
 pending:
 	@cat signoff/pending

@@ -5,24 +5,36 @@ module decoder_tb;
   localparam int Settle = 100;
   localparam int Seed = 1;
   localparam logic [7:0] MidScale = 8'd128;
+  localparam real Lsb = 7.8125e-6;
+  // the model's cells move 50 ps after their latch and settle with 40 ps
+  localparam int Converted = 2000;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b1;
   logic [ 7:0] code = 8'd0;
   logic [19:0] cells;
+  real         ioutp, ioutn, voutp, voutn;
 
   int          failures = 0;
   int          unknown_outputs = 0;
   int          checks = 0;
+  int          current_checks = 0;
+  logic [ 7:0] registered = MidScale;
+  logic [ 7:0] converting = MidScale;
   logic [ 7:0] order[256];
   bit          seen[256];
 
-  decoder dut (
+  huesteer_model dut (
       .clk  (clk),
       .rst_n(rst_n),
       .code (code),
-      .cells(cells)
+      .ioutp(ioutp),
+      .ioutn(ioutn),
+      .voutp(voutp),
+      .voutn(voutn)
   );
+
+  assign cells = dut.lines;
 
   // reference model
   function automatic logic [19:0] expected_lines(input logic [7:0] value);
@@ -41,6 +53,24 @@ module decoder_tb;
     if (cells !== expected) begin
       failures++;
       $display("mismatch: code %0d cells %b expected %b at %0t ps", value, cells, expected, $time);
+    end
+  endtask
+
+  // output currents of the model for the code its latches hold; a NaN is an unknown output
+  task automatic check_current(input logic [7:0] value, input string label);
+    real difference, total;
+    current_checks++;
+    if (ioutp != ioutp || ioutn != ioutn) begin
+      unknown_outputs++;
+      $display("%s: output current unknown at %0t ps", label, $time);
+      return;
+    end
+    difference = (ioutp - ioutn) / Lsb - (2.0 * value - 255.0);
+    total = (ioutp + ioutn) / Lsb - 255.0;
+    if (difference * difference > 1e-6 || total * total > 1e-6) begin
+      failures++;
+      $display("%s: code %0d gives %.4f LSB differential, %.4f LSB in all at %0t ps", label, value,
+               (ioutp - ioutn) / Lsb, (ioutp + ioutn) / Lsb, $time);
     end
   endtask
 
@@ -65,18 +95,24 @@ module decoder_tb;
   // one period from a falling edge, code launched at that edge
   task automatic cycle(input logic [7:0] value);
     code = value;
-    #(Period / 2) clk = 1'b1;
+    #(Period / 2);
+    check_current(converting, "converted");
+    clk = 1'b1;
+    registered = rst_n ? value : MidScale;
     #(Settle);
   endtask
 
   task automatic finish_cycle();
     #(Period / 2 - Settle) clk = 1'b0;
+    converting = registered;
   endtask
 
   initial begin
     int j;
     int seed;
     logic [7:0] swap;
+
+    dut.analog.ideal_parameters(Lsb);
 
     // fixed-seed order of all codes
     seed = Seed;
@@ -92,6 +128,8 @@ module decoder_tb;
     #(Period);
     rst_n = 1'b0;
     #(Settle) check_reset("asserted, clock stopped");
+    converting = MidScale;
+    #(Converted) check_current(MidScale, "reset, clock stopped");
 
     // reset holds against a running clock
     #(Period);
@@ -117,12 +155,14 @@ module decoder_tb;
         #(Period / 8) rst_n = 1'b0;
         #(Settle) check_reset("asserted, clock running");
         #(Period / 2 - 2 * Settle - Period / 8) clk = 1'b0;
+        converting = MidScale;
         cycle(order[k]);
         check_reset("held, clock running");
         finish_cycle();
         #(Period / 4) rst_n = 1'b1;
         #(Settle) check_reset("released, clock running");
         #(Period / 4 - Settle) clk = 1'b1;
+        registered = order[k];
         #(Settle) check_code(order[k]);
       end
       finish_cycle();
@@ -135,6 +175,8 @@ module decoder_tb;
     #(Period);
     rst_n = 1'b0;
     #(Settle) check_reset("asserted, clock stopped");
+    converting = MidScale;
+    #(Converted) check_current(MidScale, "reset after a full code, clock stopped");
     #(Period);
     check_reset("held, clock stopped");
     rst_n = 1'b1;
@@ -147,6 +189,7 @@ module decoder_tb;
       end
 
     $display("checks = %0d", checks);
+    $display("current_checks = %0d", current_checks);
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
     $display("decoder_tb done");

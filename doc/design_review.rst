@@ -4,9 +4,10 @@ Design review
 Before design work the plan was checked against the specification alone for
 faults that a concrete case can show, and it was changed where a finding held.
 A second reading of the plan added cases S1 and S2, and the review of the
-first circuit and of the plan for the drawn array added R10 to R15 and P2,
-each reproduced on the circuit before it was written down. The table gives each
-failing case, its severity, the fix and the test or run that covers it.
+first circuit and of the plan for the drawn array and the model added R10 to
+R15 and P1 to P4, each reproduced on the circuit or recomputed before it was
+written down. R16 was found by the glitch bench. The table gives each failing
+case, its severity, the fix and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -33,8 +34,9 @@ failing case, its severity, the fix and the test or run that covers it.
      - Decoder SDC with the clock buffer as source latency, output delays
        against the falling edge, input delays at the pins. Whole-circuit
        benches launch D on the falling edge of CLK.
-     - dac and power benches launch D on the falling edge. The flow rows
-       are not built yet and stand in signoff/pending.
+     - dac and power benches launch D on the falling edge, and the flow
+       rows ``flow_violations``, ``slack_slow`` and ``slack_fast`` time the
+       routed decoder against its own SDC
    * - R3
      - A 40:1 mirror cannot be built from whole unit fingers.
      - serious
@@ -47,8 +49,9 @@ failing case, its severity, the fix and the test or run that covers it.
      - serious
      - The floorplan fault replaces the Q-squared order by the row-by-row
        baseline. The decoder bench compares all 20 lines bit for bit.
-     - not built yet: both faults stand in signoff/pending. The decoder
-       bench already compares every line.
+     - planted faults ``floorplan_order`` (caught by ``bowl_ratio``, which
+       reads about 1.0 with it) and ``decoder_columns`` (caught by
+       ``decoder_bench`` line by line)
    * - R5
      - .noise with the latches holding can solve to a metastable point with
        both switches half on, which reads far too low.
@@ -91,7 +94,8 @@ failing case, its severity, the fix and the test or run that covers it.
        the drawn array and compares them with the floorplan.
      - map bench (project row ``map`` in signoff/array.toml) and the planted
        fault ``layout_swap``, which LVS passes and the map row catches. The
-       model's own reading of the map waits for the model.
+       model bench reads its unit-to-source map from the drawn GDS in every
+       run.
    * - S2
      - The sum IOUTP + IOUTN does not depend on steering, so a leaking off
        switch would leave ``function_typical`` at 0% with a 4% low
@@ -131,8 +135,10 @@ failing case, its severity, the fix and the test or run that covers it.
    * - R13
      - The spectrum takes no window and checks no coherence.
      - minor
-     - waits for the model, which is the first user of long spectra
-     - not built yet, listed in signoff/pending (``spectrum_coherence``)
+     - The spectrum refuses a record whose tone lies more than 0.01 bin off
+       its bin, and names the spur's bin.
+     - pytest cases with tones at 127.3, 127.05 and 126.98 bins (refused)
+       and a coherent 8-bit tone with a -60 dBc harmonic (read right)
    * - R14
      - The linearity bench's ``lsb_ua`` was the differential LSB.
      - minor
@@ -154,3 +160,40 @@ failing case, its severity, the fix and the test or run that covers it.
      - The headroom row reads a bench of its own that holds the schematic
        unit, its switch and the bias.
      - headroom bench
+   * - P1
+     - Once the array is extracted, per-unit currents cannot be read, and a
+       model built on the 20 cell currents agrees by construction with the
+       linearity bench's composition of those currents.
+     - serious
+     - The model bench, in one ngspice session per corner and sample, sweeps
+       every cell's current against the output voltage for the model's
+       parameters and sweeps all 256 codes in DC through the array and
+       switches, gates driven from the bench through 1 kohm, as the
+       transistors' reference.
+     - model bench, rows ``model_fullscale`` and ``model_inl`` (3 samples
+       at every corner)
+   * - P3
+     - The CPU table was stale, and the model bench, the glitch bench, the
+       extracted array and the faults take CI past 30 minutes on 8 cores.
+     - minor
+     - The table is rebuilt from measured times, the dac bench's sine is 32
+       samples, and the model bench's mismatch runs leave out the step and
+       the sine, which only the nominal runs judge.
+     - CPU table in the verification document; CI is still over its aim
+   * - P4
+     - The work on the drawn array and the model was far over its time.
+     - minor
+     - The code-255 noise became figures and a stretch row, the transistor
+       mismatch sweep shrank to 30 samples, and the long sweep is the
+       model's.
+     - ``make mismatch`` and ``make longrun``, recorded in the verification
+       document
+   * - R16
+     - The MSB switch turns 41 ps (typical) to 56 ps (slow_cold) after the
+       ISB and binary switches at 127 to 128, not 13.5 ps as estimated,
+       because its latch drives four times the gate, and 15 LSB move against
+       16 LSB for that time.
+     - minor
+     - None needed: the glitch is at most 0.63 pV s against 1 pV s. Equal
+       gate loads on every latch would remove most of it.
+     - glitch bench, project row ``glitch`` in both ranges at every corner

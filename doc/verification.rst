@@ -71,14 +71,83 @@ Benches
      - codes 255 and 0 held, then a 32-sample coherent sine of 7 cycles, D
        launched after the falling CLK edge
      - ``fullscale_error_pct``, ``diff_fullscale_error_pct``, ``error_lsb``
+   * - glitch
+     - core, 200 MHz clock, lines from kit buffers, 50 ohm and 2 pF on each
+       output, both ranges
+     - codes 127, 128, 127, 63, 64, 63, one a period; each transition's net
+       area of the differential output against an ideal step at the instant
+       the turning MSB switch's current crosses its midpoint
+     - ``glitch_pvs`` (the largest of the four), each transition's signed
+       area, ``glitch_peak_mv``
+   * - model
+     - bias, extracted array and the 20 switches, gates driven from the
+       bench through 1 kohm, then the real-number model in Icarus
+     - in one ngspice session: each cell's current against the output
+       voltage at codes 255 and 0 in both ranges, all 256 codes in DC into
+       50 ohm (half codes between them, which Newton needs), and in the
+       nominal run a code step with 2 pF for each cell's timing; then the
+       model's DC sweeps with 1% gradients every 15 degrees, a 1% bowl on
+       the drawn map and on the row-by-row baseline, and a 1024-sample sine
+       of 127 periods in time
+     - ``gradient_inl_lsb``, ``bowl_ratio``, ``fullscale_error_pct``,
+       ``inl_error_lsb``, ``sfdr_db`` with ``sfdr_spur_bin``, and the
+       transistors' and the model's INL in each range
    * - decoder
-     - decoder RTL in Icarus
-     - all 256 codes against a reference model line by line, and a reset test
+     - decoder RTL into the real-number model, in Icarus
+     - all 256 codes in a fixed-seed order against a reference model line by
+       line, the model's output currents after every code and after every
+       reset, and a reset test; an unknown line or output current counts
      - ``failures``, ``unknown_outputs``
    * - flow
      - decoder through the stock OpenROAD flow
      - slow and fast library corners with a 5% derate
      - ``violations``, ``slack_slow_ns``, ``slack_fast_ns``
+
+Real-number model
+-----------------
+
+``model/analog.sv`` models the analog core and ``model/huesteer_model.sv``
+puts the decoder's RTL in front of it. Each of the 20 cells is the sum of its
+units, each unit weighted by its share of the cell's driving fingers and by
+its own relative error (a gradient, a bowl or a mismatch draw). The unit-to-
+source map is read from the drawn GDS by ``layout/read_map.py`` in every model
+run, so rows 6 and 7 judge the array as drawn. A cell sinks
+``a + g (v - VDD)`` from the output it is steered to and leaks
+``a' + g' (v - VDD)`` into the other, each line fitted to that cell's own
+transistor sweep over the output range of its range, so its output
+conductance and the mismatch of its two switches stay in. Each output node
+obeys ``C dv/dt = (VDD - v) / 50 ohm - i(v)``, with C the 2 pF load and the
+rail's own capacitance, read from the code step (2.05 pF). A cell moves after
+its own delay with its own time constant, both fitted to the code step so
+that its steered current keeps the transistors' centre of area (and with it
+the net charge of the gate feedthrough) and their last exit from a 10% band.
+The latches are transparent while CLK is low, as in the core. Between
+changes the model steps in 20 ps while a cell moves and then in doubling
+steps until the outputs land on their settled values, which the DC sweeps
+use directly. An unknown line makes the output currents NaN, which the
+benches count as unknown outputs.
+
+The model's static figures are its DC sweeps: its INL from a gradient or a
+bowl is the largest change of its INL that the gradient or the bowl causes,
+with the same cells and the same sample. The SFDR is taken on the period
+averages of the differential load voltage, which keep the settling and the
+feedthrough that an end-of-period sample would miss. Mismatch runs of the
+model bench judge only the DC agreement and leave out the code step and the
+sine, so their cells carry no timing.
+
+Long runs
+~~~~~~~~~
+
+``make longrun`` runs the model bench once without mismatch at each corner for
+the cells, the unit bench ``benches/unitmatch.sp`` (16 schematic units on the
+bias, drains at 0.55 V) with 30 fixed-seed mismatch samples in both ranges for
+the unit's sigma, and then ``python3 -m huesteer.longrun``, which draws every
+unit's relative error from that sigma (scaled by the root of 4 over its
+driving fingers) over 200 fixed seeds and runs the model's DC sweep for each.
+The unit's sigma is pooled over the samples, each sample's units taken against
+their own mean so that the bias's own shift, a gain error, drops out. A seed
+passes when its largest INL is at most 1.0 LSB and its largest DNL at most 0.7
+LSB in both ranges.
 
 CPU time
 --------

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Self-checking decoder bench and reset test in Icarus Verilog."""
+"""Self-checking decoder bench around the real-number model, and its reset test, in Icarus Verilog."""
 
 import os
 import re
@@ -8,7 +8,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "rtl" / "decoder.sv", ROOT / "benches" / "decoder_tb.sv"]
+SOURCES = [ROOT / "rtl" / "decoder.sv", ROOT / "model" / "analog.sv", ROOT / "model" / "huesteer_model.sv",
+           ROOT / "benches" / "decoder_tb.sv"]
 FIGURES = ("failures", "unknown_outputs")
 DONE = "decoder_tb done"
 

@@ -13,6 +13,8 @@ from typing import NamedTuple
 import numpy as np
 
 CODES = 256
+# largest distance of a tone from its bin that a coherent record may show
+COHERENCE = 0.01
 
 
 class Worst(NamedTuple):
@@ -172,9 +174,23 @@ class Spectrum:
     spur_bin: int
 
 
+def off_bin(amplitude, fundamental):
+    """Distance in bins of a tone from the bin that holds it, estimated from the
+    larger of its neighbours (DC excluded). Without a window, a tone at k + d
+    leaves d / (1 - d) of its amplitude in bin k + 1."""
+    neighbours = [amplitude[index] for index in (fundamental - 1, fundamental + 1)
+                  if 1 <= index < amplitude.size]
+    ratio = max(neighbours, default=0.0) / amplitude[fundamental]
+    return float(ratio / (1 + ratio))
+
+
 def sfdr(samples, fundamental=None):
     """SFDR in dB of a coherent record, largest spur of any bin but DC and the
-    fundamental against the fundamental, no window."""
+    fundamental against the fundamental, no window.
+
+    The record must hold a whole number of tone periods. A tone more than
+    COHERENCE bins off its bin raises ValueError, because its leakage would be
+    read as spurs."""
     samples = _finite(samples, "samples", minimum=8)
     count = samples.size
     amplitude = np.abs(np.fft.rfft(samples)) * 2 / count
@@ -185,6 +201,11 @@ def sfdr(samples, fundamental=None):
         fundamental = 1 + int(np.argmax(amplitude[1:top + 1]))
     elif not 1 <= fundamental <= top:
         raise ValueError(f"fundamental bin {fundamental} outside 1 to {top}")
+    if amplitude[fundamental] == 0:
+        raise ValueError(f"no tone in bin {fundamental}")
+    offset = off_bin(amplitude, fundamental)
+    if offset > COHERENCE:
+        raise ValueError(f"tone about {offset:.3f} bins off bin {fundamental}, the record is not coherent")
     spurs = amplitude.copy()
     spurs[[0, fundamental]] = 0
     spur = int(np.argmax(spurs))

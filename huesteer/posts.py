@@ -18,6 +18,18 @@ PERIOD = 5e-9
 HOLD = 0.5e-9
 RANGE_CHANGE = 50e-6
 RECORD_END = 100e-6
+LOAD = 50.0
+
+# transitions of the glitch deck: name, launch after a rising edge, switch
+# column of the record, code step
+GLITCH_STEPS = (
+    ("up128", 5.5e-9, 0, 1),
+    ("down127", 10.5e-9, 0, -1),
+    ("up64", 20.5e-9, 1, 1),
+    ("down63", 25.5e-9, 1, -1),
+)
+GLITCH_AVERAGE = 1e-9
+MSB_WEIGHT = 16
 
 
 def _folder(argv):
@@ -74,6 +86,100 @@ def settling(folder, vdd):
     print(f"cm_dip_mv = {max(dips) * 1e3:.6g}")
     print(f"cm_lowest_v = {min(lowest):.6g}")
     print(f"lsb_mv = {lsb * 1e3:.6g}")
+
+
+def _integral(time, value, start, stop):
+    """Trapezoidal integral of a record from start to stop, interpolated at both ends."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"record from {time[0]:g} to {time[-1]:g} s does not cover {start:g} to {stop:g} s")
+    inside = (time > start) & (time < stop)
+    instants = np.concatenate(([start], time[inside], [stop]))
+    points = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    return float(np.sum((points[1:] + points[:-1]) / 2 * np.diff(instants)))
+
+
+def _mean_before(time, value, instant):
+    return _integral(time, value, instant - GLITCH_AVERAGE, instant) / GLITCH_AVERAGE
+
+
+def glitch(folder, vdd):
+    """Glitch impulse of the major carries 127 to 128 and back and 63 to 64
+    and back.
+
+    v(t) is the differential output v(outp) - v(outn). A transition's switches
+    move at the falling clock edge t_e, and its window runs to the next
+    falling edge, where the next code takes over. v0 is the mean of v over the
+    last 1 ns before t_e and v1 the mean over the last 1 ns of the window. The
+    ideal step jumps from v0 to v1 at t_s, the instant at which the drain
+    current of the MSB switch that the transition turns (msb8 at 127 and 128,
+    msb4 at 63 and 64, the XMP device) crosses the midpoint of its own change.
+    The glitch impulse is the net area of v minus the ideal step from t_e to
+    the end of the window, in pV s. glitch_pvs is the largest magnitude of the
+    four, glitch_peak_mv the largest |v - ideal| in any window.
+
+    The code step of the differential output is taken from the 64-code step
+    between the held codes 127 and 63. Every transition must move the output
+    by one such step, within 0.75 of a step (wider than the DNL limit), and
+    its switch by 16 LSB within half of that, or the record is refused.
+    """
+    time, values = measure.read_record(folder / "glitch.txt")
+    if values.shape[1] != 4:
+        raise ValueError("glitch.txt needs the output, the clock and two switch currents")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("glitch.txt: time is not strictly increasing")
+    output, clock, switches = values[:, 0], values[:, 1], values[:, 2:]
+
+    windows = []
+    for name, launch, column, step in GLITCH_STEPS:
+        edge = measure.crossing(time, clock, vdd / 2, "falling", launch)
+        end = measure.crossing(time, clock, vdd / 2, "falling", edge + PERIOD / 2)
+        windows.append((name, edge, end, switches[:, column], step))
+
+    # code 127 ends the down127 window, code 63 starts the up64 one
+    held_127 = _mean_before(time, output, windows[1][2])
+    held_63 = _mean_before(time, output, windows[2][1])
+    code_step = (held_63 - held_127) / 64
+    if not code_step > 0:
+        raise ValueError("the output did not fall from code 63 to code 127")
+    lsb = code_step / 2
+
+    areas, peaks = [], []
+    for name, edge, end, current, step in windows:
+        before, after = _mean_before(time, output, edge), _mean_before(time, output, end)
+        moved = (before - after) * step / code_step
+        if not 0.25 <= moved <= 1.75:
+            raise ValueError(f"{name}: the output moved by {moved:.3g} codes, not one")
+        start, final = _mean_before(time, current, edge), _mean_before(time, current, end)
+        turned = (final - start) * step / (MSB_WEIGHT * lsb / LOAD)
+        if not 0.5 <= turned <= 1.5:
+            raise ValueError(f"{name}: the msb switch moved by {turned:.3g} of its 16 LSB")
+        instant = measure.crossing(time, current, (start + final) / 2, "rising" if step > 0 else "falling", edge)
+        if instant >= end:
+            raise ValueError(f"{name}: the msb switch turned after the window")
+
+        area = _integral(time, output, edge, end) - before * (instant - edge) - after * (end - instant)
+        inside = (time >= edge) & (time <= end)
+        ideal = np.where(time[inside] < instant, before, after)
+        areas.append((name, area))
+        peaks.append(float(np.abs(output[inside] - ideal).max()))
+
+    worst = measure.largest([area for _, area in areas])
+    print(f"glitch_pvs = {abs(worst.value) * 1e12:.6g}")
+    for name, area in areas:
+        print(f"glitch_{name}_pvs = {area * 1e12:.6g}")
+    print(f"glitch_peak_mv = {max(peaks) * 1e3:.6g}")
+    print(f"lsb_mv = {lsb * 1e3:.6g}")
+    print(f"diff_lsb_mv = {code_step * 1e3:.6g}")
+
+
+def unitmatch(folder):
+    """Spread of the 16 schematic units of one mismatch sample, each against their mean."""
+    _, values = measure.read_record(folder / "unitmatch.txt")
+    currents = values[0]
+    if currents.size != 16 or not np.all(currents > 0):
+        raise ValueError("unitmatch.txt needs 16 positive unit currents")
+    print(f"unit_ua = {currents.mean() * 1e6:.6g}")
+    print(f"unit_spread_pct = {100 * currents.std(ddof=1) / currents.mean():.6g}")
 
 
 def _density(path, point):
@@ -227,6 +333,8 @@ BENCHES = {
     "dac": lambda folder: dac(folder, _high_range()),
     "recovery": recovery,
     "settling": lambda folder: settling(folder, _supply()),
+    "glitch": lambda folder: glitch(folder, _supply()),
+    "unitmatch": unitmatch,
     "noise": noise,
 }
 

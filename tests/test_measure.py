@@ -209,6 +209,27 @@ def test_sfdr_given_fundamental():
         measure.sfdr(tone(count=4, fundamental=1))
 
 
+def test_sfdr_refuses_tone_off_its_bin():
+    # 127.3 bins reads 7.4 dB without the check, and 127.05 bins with a real
+    # -60 dBc third harmonic reads 25.6 dB
+    n = np.arange(1024)
+    for position in (127.3, 127.05, 126.98):
+        samples = np.sin(2 * np.pi * position * n / 1024) + 1e-3 * np.sin(2 * np.pi * 3 * position * n / 1024)
+        with pytest.raises(ValueError, match="not coherent"):
+            measure.sfdr(samples)
+        with pytest.raises(ValueError, match="not coherent"):
+            measure.sfdr(samples, fundamental=127)
+
+
+def test_sfdr_coherent_tone_with_harmonic_next_to_quantization():
+    n = np.arange(1024)
+    samples = np.round(127.5 + 127.5 * np.sin(2 * np.pi * 127 * n / 1024) + 0.1275 * np.sin(2 * np.pi * 381 * n / 1024))
+    result = measure.sfdr(samples)
+    assert (result.fundamental_bin, result.spur_bin) == (127, 381)
+    assert result.sfdr_db == pytest.approx(60.0, abs=1.0)
+    assert measure.off_bin(np.abs(np.fft.rfft(samples)), 127) < measure.COHERENCE
+
+
 # endpoint error of a sampled sine
 
 def sine_codes():

@@ -312,3 +312,137 @@ def test_recovery_without_its_inputs_fails(tmp_path, capsys, damage, error):
         posts.recovery(tmp_path)
     assert posts.main(["recovery", str(tmp_path)]) == 1
     assert capsys.readouterr().out == ""
+
+
+GLITCH_LSB = 50 * LSB
+GLITCH_CODES = ((0.0, 127), (7.5e-9, 128), (12.5e-9, 127), (17.5e-9, 63), (22.5e-9, 64), (27.5e-9, 63))
+GLITCH_EDGES = {"up128": 7.525e-9, "down127": 12.525e-9, "up64": 22.525e-9, "down63": 27.525e-9}
+
+
+def glitch_record(folder, areas=None, delay=0.3e-9, tau=0.0, end=32.6e-9, moved=None):
+    """Clock as in the deck, falling from 2.5 to 2.55 ns in every period. Each
+    code change takes effect delay after the falling edge's midpoint as a
+    20 ps ramp of the output and of both msb switches, centred on that instant,
+    or through a pole tau when given. A triangle of the given area (pV s),
+    0.4 ns wide, follows each measured transition's ramp by 0.1 ns."""
+    areas = areas or {}
+    time = np.arange(0, end, 1e-12)
+    phase = np.mod(time, 5e-9)
+    clock = VDD * np.interp(phase, [0, 50e-12, 2.5e-9, 2.55e-9, 5e-9], [0, 1, 1, 0, 0])
+
+    output = np.zeros_like(time)
+    switches = [np.full_like(time, 1e-9), np.full_like(time, 1e-9)]
+    previous = None
+    for start, code in GLITCH_CODES:
+        if moved is not None and start == 22.5e-9:
+            code = 63 + moved
+        level = GLITCH_LSB * (255 - 2 * code)
+        on = [16 * LSB * (code >= 128), 16 * LSB * (code >= 64)]
+        if previous is None:
+            output[:] = level
+            for column, current in zip(switches, on):
+                column[:] = current + 1e-9
+        else:
+            instant = start + 0.025e-9 + delay
+            ramp = np.clip((time - instant + 10e-12) / 20e-12, 0, 1)
+            if tau:
+                ramp = np.where(time >= instant, 1 - np.exp(-(time - instant) / tau), 0)
+            output += (level - previous[0]) * ramp
+            for column, current, old in zip(switches, on, previous[1]):
+                column += (current - old) * np.clip((time - instant + 10e-12) / 20e-12, 0, 1)
+        previous = (level, on)
+
+    for name, area in areas.items():
+        apex = GLITCH_EDGES[name] + delay + 0.3e-9
+        height = 2 * area * 1e-12 / 0.4e-9
+        output += height * np.clip(1 - np.abs(time - apex) / 0.2e-9, 0, None)
+    write(folder / "glitch.txt", time, [output, clock, switches[0], switches[1]])
+
+
+def test_glitch_of_a_clean_step_is_zero(tmp_path, capsys):
+    glitch_record(tmp_path)
+    posts.glitch(tmp_path, VDD)
+    figures = printed(capsys)
+    for name in ("glitch_pvs", "glitch_up128_pvs", "glitch_down127_pvs", "glitch_up64_pvs", "glitch_down63_pvs"):
+        assert figures[name] == [pytest.approx(0.0, abs=1e-4)], name
+    # the 20 ps ramp is half a code step off the ideal step at its ends
+    assert figures["glitch_peak_mv"] == [pytest.approx(GLITCH_LSB * 1e3, rel=0.1)]
+    assert figures["lsb_mv"] == [pytest.approx(GLITCH_LSB * 1e3, rel=1e-6)]
+    assert figures["diff_lsb_mv"] == [pytest.approx(2 * GLITCH_LSB * 1e3, rel=1e-6)]
+
+
+@pytest.mark.parametrize("areas, worst", [
+    ({"up128": 0.3, "down127": -0.9, "up64": 0.2, "down63": 0.1}, 0.9),
+    ({"up128": 0.1, "down127": 0.2, "up64": -0.3, "down63": 0.6}, 0.6),
+    ({"up128": -0.8, "down127": 0.4, "up64": 0.5, "down63": -0.45}, 0.8),
+])
+def test_glitch_areas_keep_their_sign_and_the_worst_is_picked(tmp_path, capsys, areas, worst):
+    glitch_record(tmp_path, areas)
+    posts.glitch(tmp_path, VDD)
+    figures = printed(capsys)
+    assert figures["glitch_pvs"] == [pytest.approx(worst, abs=1e-3)]
+    for name, area in areas.items():
+        assert figures[f"glitch_{name}_pvs"] == [pytest.approx(area, abs=1e-3)], name
+    # triangle of 0.4 ns base: height 2 area / base
+    assert figures["glitch_peak_mv"] == [pytest.approx(2 * worst / 0.4, rel=1e-3)]
+
+
+def test_glitch_of_an_output_pole_is_the_lag_times_the_step(tmp_path, capsys):
+    # the output trails the ideal step by tau, so each area is (v0 - v1) tau,
+    # positive going up in code because v(outp) - v(outn) falls
+    tau = 100e-12
+    glitch_record(tmp_path, tau=tau)
+    posts.glitch(tmp_path, VDD)
+    figures = printed(capsys)
+    lag = 2 * GLITCH_LSB * tau * 1e12
+    assert figures["glitch_up128_pvs"] == [pytest.approx(lag, rel=0.01)]
+    assert figures["glitch_down127_pvs"] == [pytest.approx(-lag, rel=0.01)]
+    assert figures["glitch_up64_pvs"] == [pytest.approx(lag, rel=0.01)]
+    assert figures["glitch_down63_pvs"] == [pytest.approx(-lag, rel=0.01)]
+
+
+@pytest.mark.parametrize("damage", ["missing", "short", "garbled", "column", "swapped", "stuck", "double"])
+def test_glitch_without_a_whole_record_fails(tmp_path, capsys, monkeypatch, damage):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    glitch_record(tmp_path, {"up128": 0.3})
+    path = tmp_path / "glitch.txt"
+    lines = path.read_text().splitlines()
+    if damage == "missing":
+        path.unlink()
+    elif damage == "short":
+        # ends before the falling edge that closes the last window
+        glitch_record(tmp_path, end=31e-9)
+    elif damage == "garbled":
+        lines[20000] = lines[20000].replace("e", "x", 1)
+        path.write_text("\n".join(lines) + "\n")
+    elif damage == "column":
+        path.write_text("\n".join(" ".join(line.split()[:-2]) for line in lines) + "\n")
+    elif damage == "swapped":
+        # msb4's current where msb8's belongs, so the 127 to 128 switch never turns
+        fields = [line.split() for line in lines]
+        path.write_text("\n".join(" ".join(f[:4] + f[6:8] + f[4:6]) for f in fields) + "\n")
+    elif damage == "stuck":
+        # 63 to 64 never reaches the output
+        glitch_record(tmp_path, moved=0)
+    else:
+        glitch_record(tmp_path, moved=2)
+    assert posts.main(["glitch", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+# unit spread
+
+def test_unitmatch_spread(tmp_path, capsys):
+    currents = 31.25e-6 * (1 + 0.01 * np.array([1, -1] * 8))
+    with open(tmp_path / "unitmatch.txt", "w") as stream:
+        stream.write(" ".join(f"0.55 {current:.12e}" for current in currents) + "\n")
+    posts.unitmatch(tmp_path)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["unit_ua"]) == pytest.approx(31.25, rel=1e-6)
+    # sixteen deviations of 1 % with 15 degrees of freedom
+    assert float(figures["unit_spread_pct"]) == pytest.approx(np.sqrt(16 / 15), rel=1e-5)
+
+    with open(tmp_path / "unitmatch.txt", "w") as stream:
+        stream.write(" ".join(f"0.55 {current:.12e}" for current in currents[:15]) + "\n")
+    with pytest.raises(ValueError, match="16 positive"):
+        posts.unitmatch(tmp_path)
