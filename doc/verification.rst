@@ -149,6 +149,75 @@ their own mean so that the bias's own shift, a gain error, drops out. A seed
 passes when its largest INL is at most 1.0 LSB and its largest DNL at most 0.7
 LSB in both ranges.
 
+``make longrun`` ran on commit 378beb0 with the extracted array in 14.0
+minutes and 18 CPU minutes. Every one of the 200 seeds meets both limits in
+both ranges at every corner. The INL and DNL columns are the mean plus three
+sigma of each seed's largest value, and the largest value of any seed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - range
+     - unit sigma
+     - INL, mean + 3 sigma
+     - INL, largest
+     - DNL, mean + 3 sigma
+     - DNL, largest
+     - yield, both ranges
+   * - typical
+     - high
+     - 0.446 %
+     - 0.252 LSB
+     - 0.287 LSB
+     - 0.167 LSB
+     - 0.181 LSB
+     - 100 %
+   * - typical
+     - low
+     - 0.762 %
+     - 0.430 LSB
+     - 0.489 LSB
+     - 0.285 LSB
+     - 0.308 LSB
+     - 100 %
+   * - slow_cold
+     - high
+     - 0.534 %
+     - 0.301 LSB
+     - 0.343 LSB
+     - 0.200 LSB
+     - 0.216 LSB
+     - 100 %
+   * - slow_cold
+     - low
+     - 0.917 %
+     - 0.517 LSB
+     - 0.589 LSB
+     - 0.343 LSB
+     - 0.371 LSB
+     - 100 %
+   * - fast_hot
+     - high
+     - 0.383 %
+     - 0.216 LSB
+     - 0.246 LSB
+     - 0.144 LSB
+     - 0.155 LSB
+     - 100 %
+   * - fast_hot
+     - low
+     - 0.648 %
+     - 0.365 LSB
+     - 0.416 LSB
+     - 0.243 LSB
+     - 0.262 LSB
+     - 100 %
+
+The transistor sweep of 30 samples (below) gives a low-range INL at
+slow_cold of mean 0.264 and sigma 0.090 LSB, so a mean plus three sigma of
+0.534 LSB, close to the model's 0.517 LSB.
+
 CPU time
 --------
 

@@ -5,6 +5,8 @@ import numpy as np
 import pytest
 from PIL import Image
 
+from test_posts import linearity_records
+
 from huesteer import plots, posts
 
 LSB = 62.5e-6 / 8
@@ -25,21 +27,6 @@ def make_run(folder, bench, name, high_range, post=""):
                                 f".param vdd={VDD}\n.param vddd={VDD}\n.param high_range={high_range}\n")
     (run / "post.log").write_text(post)
     return run
-
-
-def linearity_records(run, currents):
-    """Sweeps with every cell on IOUTP (code 255) and on IOUTN (code 0), the
-    cell currents independent of the output voltage and the off switches dark."""
-    shift = np.arange(-0.12, 0.1201, 0.02)
-    load = VDD + shift
-    total = sum(currents)
-    for code in (255, 0):
-        on_positive = code == 255
-        columns = [load - 50 * total, load] if on_positive else [load, load - 50 * total]
-        for current in currents:
-            on, off = np.full(shift.size, current), np.zeros(shift.size)
-            columns += [on, off] if on_positive else [off, on]
-        write(run / f"linearity_{code}.txt", shift, columns)
 
 
 def settling_records(run, swing=0.1, tau=0.15e-9):

@@ -111,7 +111,7 @@ is built by `make layout` into `build/layout/` and is not committed;
 
 The project needs the `signoff` command of this machine, ngspice 45 with
 XSPICE and d_cosim, Icarus Verilog, Yosys, OpenROAD-flow-scripts, KLayout's
-Python module, gdstk from PyPI and the IHP SG13G2 kit under `$PDK_ROOT`. Only a `signoff run` that ends in SIGNOFF PASS
+Python module, gdstk and matplotlib from PyPI and the IHP SG13G2 kit under `$PDK_ROOT`. Only a `signoff run` that ends in SIGNOFF PASS
 is signed off; SIGNOFF OPEN means that every failure stands in
 `signoff/pending`.
 
@@ -126,9 +126,12 @@ is signed off; SIGNOFF OPEN means that every failure stands in
 they equal the committed ones), `make test`, `make layout` (the array's GDS in
 `build/layout/`), and two runs outside CI whose results stand in
 `doc/verification.rst`: `make mismatch` (low-range linearity and the range
-ratio over 30 fixed-seed samples at each corner) and `make crossing` (each
+ratio over 30 fixed-seed samples at each corner), `make crossing` (each
 block's shortest bench at the crossing corners of
-`signoff/crossing/corners.toml`).
+`signoff/crossing/corners.toml`) and `make longrun` (the real-number model over
+200 fixed seeds at each corner, with the unit's sigma from its own mismatch
+runs). `make datasheet` redraws the datasheet's plots from the records of the
+last whole `signoff run` (`huesteer/plots.py`).
 
 ## Layout of the repository
 
@@ -137,10 +140,11 @@ block's shortest bench at the crossing corners of
 | `circuits/` | one block a file: unit, array (generated from the floorplan), switch, latch, clock, bias, core and the whole circuit |
 | `benches/` | plain ngspice decks, one for each transistor row, and the decoder's Icarus testbench |
 | `rtl/` | the decoder |
+| `model/` | the real-number SystemVerilog model of the analog core, and the DAC model with the decoder in front of it |
 | `flow/` | the decoder's stock OpenROAD flow and SDC |
-| `huesteer/` | floorplan and switching order, measurement, bench post-processing, mismatch sweep summary, generators |
+| `huesteer/` | floorplan and switching order, measurement, bench post-processing, the model bench and the model's long runs, mismatch sweep summary, datasheet plots, generators |
 | `layout/` | the array's gdstk script, its map bench and its picture |
 | `sizing/` | gm/ID and delay tables built in ngspice |
 | `signoff/` | sign-off configurations (the models configuration and the drawn array's), the locked limits, the crossing corners and the pending list |
-| `doc/` | design review and design notes |
+| `doc/` | datasheet and its plots, verification, design review and design notes |
 | `tests/` | pytest cases, with their inputs in `tests/cases/` |
