@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout tables netlists test sim check signoff pending clean mismatch crossing longrun datasheet
+.PHONY: all rtl layout tables netlists test sim check signoff pending clean mismatch crossing longrun powerup datasheet
 
 all: rtl netlists layout
 
@@ -87,10 +87,17 @@ longrun: rtl layout
 		--runs $(LONGRUN_OUT) > $(LONGRUN_OUT)/summary.txt || status=1; \
 	cat $(LONGRUN_OUT)/summary.txt; exit $$status
 
-# datasheet plots, redrawn from the records of the last whole signoff run
+# outside CI: power-up with CLK held high, for the datasheet's application notes
+POWERUP_OUT ?= build/powerup
+powerup: rtl layout
+	$(SIGNOFF) sim signoff/huesteer.toml powerup --corner typical,slow_cold,fast_hot --samples 0 \
+		--at high_range=0,1 -j 6 --out $(POWERUP_OUT)
+
+# datasheet plots, redrawn from the records of the last whole signoff run, and the drawn array
 DATASHEET_RUN ?= build/signoff/huesteer
-datasheet:
+datasheet: layout
 	$(PYTHON) -m huesteer.plots $(DATASHEET_RUN) doc --spectrum $(DATASHEET_RUN)/spec/model/typical/model_samples.txt
+	klayout -zz -r layout/render.py -rd gds=build/layout/array.gds -rd png=doc/array_layout.png
 
 pending:
 	@cat signoff/pending

@@ -407,7 +407,9 @@ def plot_spectrum(record, corner):
     frequency, decibels, result = spectrum(samples)
     print("spectrum:")
     print(f"  {record} (tone bin {result.fundamental_bin}, spur bin {result.spur_bin}, SFDR {result.sfdr_db:.2f} dB)")
-    title = f"{record.parent}, {corner}: model output, {samples.size} samples at 200 MS/s"
+    # a record of a signoff run lies in RUN/spec/model/CORNER/, and the title names RUN
+    run = record.parents[3] if len(record.parents) > 3 and record.parents[1].name == "model" else record.parent
+    title = f"{run}, {corner}: model output, {samples.size} samples at 200 MS/s"
     return {"datasheet_spectrum.png": partial(draw_spectrum, frequency, decibels, result, title)}
 
 

@@ -31,6 +31,11 @@ GLITCH_STEPS = (
 GLITCH_AVERAGE = 1e-9
 MSB_WEIGHT = 16
 
+# power-up deck: first falling edge of CLK, record after it, reference current
+POWERUP_EDGE = 10e-6
+POWERUP_TAIL = 15e-9
+POWERUP_IREF = 62.5e-6
+
 
 def _folder(argv):
     if len(argv) > 1:
@@ -235,6 +240,31 @@ def recovery(folder):
         print(f"{name} = {value:.6g}")
 
 
+def powerup(folder, high_range):
+    """Power-up with CLK held high and reset low (powerup.txt): the
+    differential current that the holding latches give before the first
+    falling edge of CLK, and the time from that edge to the last exit from
+    +-0.5 LSB of the code-128 value that reset sets, or 0 where the latches
+    powered up holding that value and the edge moves nothing. The LSB is the
+    ideal one, I_FS / 256 with I_FS = 32 or 8 IREF."""
+    time, values = measure.read_record(folder / "powerup.txt")
+    current = values[:, 0]
+    lsb = (32 if high_range else 8) * POWERUP_IREF / 256
+    if time[-1] < POWERUP_EDGE + POWERUP_TAIL:
+        raise ValueError(f"powerup.txt ends at {time[-1]:g} s, before {POWERUP_EDGE + POWERUP_TAIL:g} s")
+    held = float(np.mean(_window(time, current, POWERUP_EDGE - 100e-9, POWERUP_EDGE)))
+    final = float(np.mean(_window(time, current, time[-1] - 5e-9, time[-1])))
+    after = time >= POWERUP_EDGE
+    if np.all(np.abs(current[after] - final) <= 0.5 * lsb) and abs(held - final) <= 0.5 * lsb:
+        # the latches powered up holding code 128 already, and the edge moves nothing
+        settle = 0.0
+    else:
+        settle = measure.settling_time(time, current, POWERUP_EDGE, final, 0.5 * lsb, 5e-9)
+    print(f"powerup_held_lsb = {held / lsb:.6g}")
+    print(f"powerup_final_lsb = {final / lsb:.6g}")
+    print(f"powerup_settle_ns = {settle * 1e9:.6g}")
+
+
 def _high_range():
     if "SIGNOFF_HIGH_RANGE" not in os.environ:
         raise ValueError("SIGNOFF_HIGH_RANGE is not set")
@@ -336,6 +366,7 @@ BENCHES = {
     "glitch": lambda folder: glitch(folder, _supply()),
     "unitmatch": unitmatch,
     "noise": noise,
+    "powerup": lambda folder: powerup(folder, _high_range()),
 }
 
 

@@ -446,3 +446,43 @@ def test_unitmatch_spread(tmp_path, capsys):
         stream.write(" ".join(f"0.55 {current:.12e}" for current in currents[:15]) + "\n")
     with pytest.raises(ValueError, match="16 positive"):
         posts.unitmatch(tmp_path)
+
+
+def powerup_record(folder, held_lsb, tau, high_range=True, end=10.02e-6):
+    """A record that holds held_lsb until the edge at 10 us and then moves to
+    +1 LSB (code 128) with a single pole tau."""
+    lsb = (32 if high_range else 8) * 62.5e-6 / 256
+    time = np.concatenate([np.linspace(0.0, 9.9e-6, 100), np.linspace(9.9e-6 + 1e-12, end, 20001)])
+    after = np.clip(time - 10e-6, 0.0, None)
+    current = np.where(time < 10e-6, held_lsb * lsb, lsb + (held_lsb - 1.0) * lsb * np.exp(-after / tau))
+    write(folder / "powerup.txt", time, [current])
+
+
+@pytest.mark.parametrize("high_range", [True, False])
+def test_powerup_of_a_single_pole(tmp_path, capsys, high_range):
+    # from -255 LSB to +1 LSB, 256 LSB, within 0.5 LSB after tau ln(512)
+    powerup_record(tmp_path, -255.0, 0.2e-9, high_range)
+    posts.powerup(tmp_path, high_range)
+    figures = printed(capsys)
+    assert figures["powerup_held_lsb"] == [pytest.approx(-255.0, abs=1e-6)]
+    assert figures["powerup_final_lsb"] == [pytest.approx(1.0, abs=1e-6)]
+    assert figures["powerup_settle_ns"] == [pytest.approx(0.2 * math.log(512), abs=0.005)]
+
+
+def test_powerup_holding_code_128_already(tmp_path, capsys):
+    # the latches came up holding code 128, so the edge moves nothing
+    powerup_record(tmp_path, 1.0, 0.2e-9)
+    posts.powerup(tmp_path, True)
+    assert printed(capsys)["powerup_settle_ns"] == [0.0]
+
+
+@pytest.mark.parametrize("damage", ["short record", "garbled record", "missing"])
+def test_powerup_without_its_inputs_fails(tmp_path, damage):
+    if damage == "short record":
+        powerup_record(tmp_path, -255.0, 0.2e-9, end=10.01e-6)
+    elif damage == "garbled record":
+        powerup_record(tmp_path, -255.0, 0.2e-9)
+        with open(tmp_path / "powerup.txt", "a") as stream:
+            stream.write("1.0e-5 nan\n")
+    with pytest.raises(OSError if damage == "missing" else ValueError):
+        posts.powerup(tmp_path, True)
