@@ -92,6 +92,13 @@ Benches
      - ``gradient_inl_lsb``, ``bowl_ratio``, ``fullscale_error_pct``,
        ``inl_error_lsb``, ``sfdr_db`` with ``sfdr_spur_bin``, and the
        transistors' and the model's INL in each range
+   * - powerup, outside CI
+     - whole circuit with the decoder in Icarus, 2 pF on each output
+     - VDD, VDDD and IREF ramped in 1 us with CLK high and RST_N low, CLK
+       falling at 10 us, every node starting from 0 V
+     - ``powerup_held_lsb`` (the output that the holding latches give),
+       ``powerup_final_lsb``, ``powerup_settle_ns`` (to 0.5 LSB of code 128
+       from the falling edge, 0 where the edge moves nothing)
    * - decoder
      - decoder RTL into the real-number model, in Icarus
      - all 256 codes in a fixed-seed order against a reference model line by
@@ -218,21 +225,69 @@ The transistor sweep of 30 samples (below) gives a low-range INL at
 slow_cold of mean 0.264 and sigma 0.090 LSB, so a mean plus three sigma of
 0.534 LSB, close to the model's 0.517 LSB.
 
+Power-up with CLK high
+----------------------
+
+``make powerup`` ran the power-up bench on commit 5df1860 at the three
+corners in both ranges, without mismatch. The latches powered up holding
+four different codes, and every run reached code 128 at the first falling
+edge. A 100 ns ramp, as in the recovery bench, stopped at slow_cold in the
+low range with a time step too small at the IREF node, so the bench ramps in
+1 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - range
+     - output while CLK is high
+     - at the end
+     - within 0.5 LSB after the falling edge
+   * - typical
+     - high
+     - -254.37 LSB (code 0)
+     - 0.998 LSB
+     - 1.03 ns
+   * - typical
+     - low
+     - -1.00 LSB (code 127)
+     - 1.003 LSB
+     - 1.04 ns
+   * - slow_cold
+     - high
+     - -253.31 LSB (code 0)
+     - 0.993 LSB
+     - 1.43 ns
+   * - slow_cold
+     - low
+     - 254.96 LSB (code 255)
+     - 1.000 LSB
+     - 1.72 ns
+   * - fast_hot
+     - high
+     - 1.00 LSB (code 128)
+     - 1.000 LSB
+     - 0 ns
+   * - fast_hot
+     - low
+     - 1.01 LSB (code 128)
+     - 1.009 LSB
+     - 0 ns
+
 CPU time
 --------
 
 The times below are the wall times of each simulation in the whole sign-off
-run of ``signoff/huesteer.toml`` on the circuits of commit 6823427, with up to
-eight simulations sharing eight cores, so a run alone is faster. That run took
-46.2 minutes and 311 CPU minutes, of which the spec check took 41.3 minutes
-and the planted faults 4.9. Its dac bench still had the 64-sample sine, and
-each of its six runs took 26 to 29 minutes, against 11 minutes on the first
-circuit: the switches are three times wider, each latch has four more
-inverters, and the extracted array carries its 360 shorted dummy devices. The
-sine was then cut to 32 samples, as the CPU plan allows. With it, the
-clean-clone ``.ci/run`` on commit aaa4579 (empty HOME, eight cores) took 34.1
-minutes and 240 CPU minutes, of which the spec check of huesteer.toml took
-28.2 minutes, so CI is still over its 30-minute aim.
+run ``make signoff`` on commit f047722, with up to eight simulations sharing
+eight cores, so a run alone is faster (the model bench took 76 s alone at
+typical against 55 to 95 s here). The run took 24.0 minutes and 149 CPU
+minutes: about 15 s for ``signoff/array.toml``, and for ``signoff/huesteer.toml``
+17.3 minutes of spec check and 6.4 minutes of planted faults. The dac bench's
+six runs start about 7 minutes into the spec check, after the rows that the
+specification lists first, and take 7 to 9 minutes, and the glitch runs end
+the check at 17 minutes. The planted
+faults run side by side with two simulations each, and the diode finger's
+30 fullscale runs take the longest. CI_TIME
 
 .. list-table::
    :header-rows: 1
@@ -243,52 +298,59 @@ minutes and 240 CPU minutes, of which the spec check of huesteer.toml took
      - all runs
    * - linearity
      - 60
-     - 20 to 75 s
-     - 49.8 min
+     - 13 to 26 s
+     - 19.9 min
    * - fullscale
      - 30
-     - 34 to 70 s
-     - 26.8 min
+     - 16 to 33 s
+     - 12.7 min
    * - settling
      - 6
-     - 223 to 289 s
-     - 24.7 min
+     - 105 to 118 s
+     - 11.1 min
    * - noise
      - 6
-     - 33 to 76 s
-     - 4.8 min
+     - 14 to 32 s
+     - 2.2 min
    * - recovery
      - 3
-     - 97 to 118 s
-     - 5.5 min
+     - 44 to 56 s
+     - 2.4 min
    * - headroom
      - 8
-     - 1 to 2 s
-     - 0.2 min
+     - 1 s
+     - 0.1 min
    * - power
      - 2
-     - 509 to 541 s
-     - 17.5 min
-   * - dac, 64-sample sine
-     - 6
-     - 1580 to 1764 s
-     - 170 min
+     - 233 to 234 s
+     - 7.8 min
    * - dac, 32-sample sine
      - 6
-     - 799 to 918 s
-     - 85.6 min
+     - 438 to 521 s
+     - 48.8 min
+   * - glitch
+     - 6
+     - 102 to 113 s
+     - 10.8 min
+   * - model (3 nominal, 9 mismatch)
+     - 12
+     - 55 to 95 s
+     - 14.3 min
    * - decoder and flow
      - 2
-     - 1 s and 80 s
+     - 2 s and 84 s
      - 1.4 min
    * - planted faults of huesteer.toml
-     - 2
+     - 3
      -
-     - 4.9 min
+     - 6.4 min wall
    * - signoff/array.toml whole (DRC, LVS, extraction, map, two faults)
      - 1
-     - 22 s
-     - 0.9 CPU min
+     - about 15 s
+     -
+
+Outside CI, ``make powerup`` (six runs) took 57 s on six cores and 3.8 CPU
+minutes, ``make longrun`` 14.0 minutes and 18 CPU minutes.
 
 Crossing corners
 ----------------

@@ -40,18 +40,19 @@ partner has turned on, so the common node of a pair never loses its path.
 
 ## Results
 
-The figures below come from `signoff run signoff/huesteer.toml` and `signoff
-run signoff/array.toml` on the circuits of commit 6823427 (2026-12-22), run
-whole on this machine, which ended in SIGNOFF OPEN and SIGNOFF PASS. The rows
-of the whole-circuit dac bench come from `signoff sim signoff/huesteer.toml
-dac` after its sine was shortened to 32 samples, named below as the dac run.
-Every bench that holds the unit array simulates the capacitance-only
-extraction of the drawn array, and every other block is its SPICE schematic
-(the headroom bench holds the schematic unit). The rows that the real-number
-model gives are not built. The corners are typical (tt, 1.2 V, 25 C),
-slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C,
-passives bcs). Linearity and the range ratio are the worst of 10 fixed-seed
-mismatch samples at each corner.
+The figures below come from `make signoff` (`signoff run` whole on
+`signoff/array.toml` and `signoff/huesteer.toml`) on commit f047722
+(2026-12-22) on this machine, which ended in SIGNOFF PASS for both. Every
+bench that holds the unit array simulates the capacitance-only extraction of
+the drawn array, and every other block is its SPICE schematic (the headroom
+bench holds the schematic unit). The whole circuit is the extracted core with
+the decoder in Icarus. The model rows come from the real-number model, whose
+parameters are transistor sweeps of the extracted array and switches at the
+same corner. The corners are typical (tt, 1.2 V, 25 C), slow_cold (ss,
+1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs).
+Linearity, the range ratio and the model's INL agreement are the worst of
+their fixed-seed mismatch samples at each corner (10, 10 and 3). The
+datasheet, `doc/datasheet.rst`, gives every figure as min, typical and max.
 
 | row | specification | typical | worst corner | source |
 |---|---|---|---|---|
@@ -63,11 +64,11 @@ mismatch samples at each corner.
 | output noise at 10 MHz (stretch) | 15 pA/rtHz | 13.4 pA/rtHz | 13.7 pA/rtHz (fast_hot) | the same |
 | output noise at 100 kHz, code 255, high / low (stretch, project row) | 40 pA/rtHz | 259 / 110 pA/rtHz, missed | 281 pA/rtHz (slow_cold, high) | the same |
 | high over low full scale | 3.92 to 4.08 | 3.966 to 3.998 | 3.952 (fast_hot) | extracted array, mismatch |
-| supply power, high range | at most 6.5 mW | 3.12 mW | | whole circuit, extracted array |
-| supply power, low range | at most 2.6 mW | 1.28 mW | | whole circuit, extracted array |
-| full-scale current against 255/256 of 32 or 8 IREF, high / low | at most 2% | 0.249 / 0.330% | | dac run, whole circuit, extracted array |
-| differential full scale at codes 255 and 0, high / low | at most 2% | 0.249 / 0.330% | | dac run, whole circuit, extracted array |
-| largest error against the endpoint line, coherent sine | at most 0.5 LSB | 0.0090 LSB | 0.0096 LSB (fast_hot, high) | dac run, whole circuit, extracted array, no mismatch |
+| supply power, high range | at most 6.5 mW | 3.12 mW | | whole circuit |
+| supply power, low range | at most 2.6 mW | 1.28 mW | | whole circuit |
+| full-scale current against 255/256 of 32 or 8 IREF, high / low | at most 2% | 0.249 / 0.330% | | whole circuit |
+| differential full scale at codes 255 and 0, high / low | at most 2% | 0.249 / 0.330% | | whole circuit |
+| largest error against the endpoint line, coherent sine | at most 0.5 LSB | 0.0090 LSB | 0.0096 LSB (fast_hot, high) | whole circuit, no mismatch |
 | lowest vds - vdsat of a unit source or cascode at code 255 (project row) | at least 0 mV | 101.8 / 78.6 mV | 27.4 mV (slow_cold, low); 21.7 mV at ss, 1.08 V, 85 C, high | schematic unit |
 | deepest common-node dip in a full-scale step | at most 50 mV | 25.8 mV | 27.3 mV (fast_hot, high) | extracted array |
 | DC differential current at code 128 / 255, noise bench | 0.95 to 1.05 / 242 to 268 LSB | 0.997 / 254.4 LSB | 0.993 (slow_cold) / 257.4 LSB (fast_hot, low) | extracted array |
@@ -75,7 +76,12 @@ mismatch samples at each corner.
 | decoder bench mismatches and unknown outputs after reset | 0 | 0 and 0 | | Icarus |
 | decoder flow: violations, slack slow / fast at 5% derate | 0, at least 0 ns | 0, 0.710 / 0.361 ns | | routed, OpenROAD |
 | array: DRC errors, LVS, unit-to-source map differences | 0, match, 0 | 0, match, 0 | | drawn layout |
-| gradient INL, bowl ratio, model agreement, SFDR | rows 6 to 8 | not built | | model not written |
+| glitch impulse at 127 to 128, 63 to 64 and back, high / low (project row) | at most 1 pV s | 0.458 / 0.042 pV s | 0.627 pV s (slow_cold, high) | extracted array |
+| INL from a 1% linear gradient, every direction and sign | below 0.05 LSB | 0.0199 LSB | 0.0199 LSB | model |
+| bowl INL over row-by-row order's, 1% centre to corner | at most 0.6 | 0.2025 | 0.2025 | model |
+| model full scale against the transistors' | within 0.5% | 4.5e-5 % | 4.5e-5 % (typical) | model and extracted array |
+| model INL against the transistors' | within 0.3 LSB | 5.9e-5 LSB | 1.8e-4 LSB (fast_hot, mismatch) | model and extracted array |
+| SFDR, full-scale tone at 24.8 MHz, 1024 samples (stretch) | at least 58 dB | 65.9 dB | 64.6 dB (fast_hot) | model |
 
 The full-scale current moves with VDD by 0.12 %/V in the high range and
 -0.36 %/V in the low range at typical, and by at most 0.28 %/V (high) and
@@ -83,11 +89,12 @@ The full-scale current moves with VDD by 0.12 %/V in the high range and
 bias with one cell of each weight). The crossing corners and a 30-sample
 mismatch sweep, run outside CI, are recorded in `doc/verification.rst`.
 
-The pending list, `signoff/pending`, names every row, cell and fault that is
-not built yet, and the unmet stretch row. The planted faults built so far (a
-low-range diode finger left open, two decoder column lines swapped, a unit's
-drain strapped to the neighbouring source, two units of different sources
-swapped in the layout) are all caught.
+Every row, cell and fault of the specification is built. The pending list,
+`signoff/pending`, holds only the unmet stretch row for noise at code 255,
+which gates nothing. The planted faults (a low-range diode finger left open,
+two decoder column lines swapped, the Q-squared order replaced by row-by-row
+order in the floorplan, a unit's drain strapped to the neighbouring source,
+two units of different sources swapped in the layout) are all caught.
 
 ## Unit array
 
@@ -124,14 +131,16 @@ is signed off; SIGNOFF OPEN means that every failure stands in
 `make tables` (gm/ID and delay tables in `build/sizing/`), `make netlists`
 (regenerates the array netlist and the whole-circuit decks and checks that
 they equal the committed ones), `make test`, `make layout` (the array's GDS in
-`build/layout/`), and two runs outside CI whose results stand in
+`build/layout/`), and runs outside CI whose results stand in
 `doc/verification.rst`: `make mismatch` (low-range linearity and the range
 ratio over 30 fixed-seed samples at each corner), `make crossing` (each
 block's shortest bench at the crossing corners of
 `signoff/crossing/corners.toml`) and `make longrun` (the real-number model over
 200 fixed seeds at each corner, with the unit's sigma from its own mismatch
-runs). `make datasheet` redraws the datasheet's plots from the records of the
-last whole `signoff run` (`huesteer/plots.py`).
+runs), and `make powerup` (power-up with CLK held high at each corner, for the
+datasheet's application notes). `make datasheet` redraws the datasheet's plots
+from the records of the last whole `signoff run` (`huesteer/plots.py`) and the
+picture of the drawn array (`layout/render.py`).
 
 ## Layout of the repository
 
