@@ -317,7 +317,8 @@ Dynamic characteristics
 
 The output noise at code 255 misses the stretch goal of 40 pA/rtHz that the
 project set for it (``noise_fullscale`` in ``signoff/pending``), because the
-bias filter's resistor noise reaches the output whole at full scale. The noise
+noise of the bias filter's resistor and of the mirror reaches the output whole
+at full scale. The noise
 of a clocked circuit cannot be simulated in ngspice, whose devices are silent
 in transient, so every noise figure is an estimate from .noise with the code
 held and the latches transparent.

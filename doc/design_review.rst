@@ -179,7 +179,8 @@ case, its severity, the fix and the test or run that covers it.
      - The table is rebuilt from measured times, the dac bench's sine is 32
        samples, and the model bench's mismatch runs leave out the step and
        the sine, which only the nominal runs judge.
-     - CPU table in the verification document; CI is still over its aim
+     - CPU table in the verification document; the clean-clone CI on
+       commit 55a6fb3 took 24.4 minutes on 8 cores
    * - P4
      - The work on the drawn array and the model was far over its time.
      - minor

@@ -287,7 +287,11 @@ six runs start about 7 minutes into the spec check, after the rows that the
 specification lists first, and take 7 to 9 minutes, and the glitch runs end
 the check at 17 minutes. The planted
 faults run side by side with two simulations each, and the diode finger's
-30 fullscale runs take the longest. CI_TIME
+30 fullscale runs take the longest. The
+clean-clone ``.ci/run`` on commit 55a6fb3 (empty HOME, eight cores), which
+installs its packages, builds everything, runs the pytest cases and this
+whole sign-off, took 24.4 minutes and 151 CPU minutes, and ended in SIGNOFF
+PASS for both configurations, within its 30-minute aim.
 
 .. list-table::
    :header-rows: 1

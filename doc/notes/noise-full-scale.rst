@@ -40,3 +40,46 @@ bias noise averages half its code-255 power, which raises the close-in floor
 by about 0.7 dB in the high range and 1.7 dB in the low range. The bench
 prints the code-255 figures so that the datasheet can give noise against
 code, and the stretch row records the gap.
+
+Attempts
+--------
+
+Three changes to the VBN filter were simulated in copies of the circuits of
+commit 55a6fb3, each with ``signoff sim signoff/huesteer.toml noise --corner
+typical --samples 0 --at high_range=0,1`` and ``signoff sim
+signoff/huesteer.toml recovery --corner typical,slow_cold --samples 0``. The
+figures are the noise at 100 kHz with the code at 255, high and low range, at
+typical, and the longer recovery at typical and slow_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - filter
+     - noise, high / low (pA/rtHz)
+     - recovery, typical / slow_cold (us)
+   * - as built: XRN 19.4 kohm, XCN 5 pF
+     - 259 / 110
+     - 3.85 / 4.03
+   * - XCN 20 pF
+     - 241 / 103
+     - 6.36 / 7.19
+   * - XRN 4.9 kohm, XCN 20 pF
+     - 168 / 64
+     - 1.98 / 2.07
+   * - the same, and XRC 4.9 kohm, XCC 20 pF
+     - 168 / 64
+     - 1.87 / 2.11
+
+A larger capacitor alone moves the pole but not the noise at 100 kHz, which
+still lies below the pole. A quarter of the resistance halves XRN's share,
+and the rest, about 120 pA/rtHz in the high range, comes from the mirror
+devices, whose noise reaches VBN through the same filter and is multiplied
+by the mirror ratio. The VBC filter adds nothing. Reaching 40 pA/rtHz at
+100 kHz needs both shares 6.5 times lower, so a pole near 16 kHz, a time
+constant near 10 us and a recovery to 0.5 LSB near 60 us, against the
+recovery row's 20 us. The
+row therefore stays unmet with a plain RC, and a filter whose resistor is
+bypassed during power-up and a RANGE change would be the next step. The
+third line's filter was not adopted, since it stays four times over the
+goal and quadruples the bias's capacitor area, and every figure of this
+manual would have to be taken again.
