@@ -60,8 +60,10 @@ mismatch:
 		$(MISMATCH_OUT)/fullscale-$(corner)/spec/values.csv) > $(MISMATCH_OUT)/summary.txt || status=1; \
 	cat $(MISMATCH_OUT)/summary.txt; exit $$status
 
-# outside CI: the shortest benches at the crossing corners of signoff/crossing/corners.toml
+# outside CI: the shortest benches at the crossing corners of signoff/crossing/corners.toml,
+# and the dynamic benches with VDD and VDDD apart
 CROSSING ?= ss_1v08_hot,ff_1v08_hot,ss_cold_bcs,ff_cold_wcs,tt_wcs,tt_bcs
+SPLIT ?= ss_hot_split,ff_cold_split
 crossing: rtl layout
 	mkdir -p build/crossing
 	cat signoff/huesteer.toml signoff/crossing/corners.toml > build/crossing/huesteer.toml
@@ -70,6 +72,8 @@ crossing: rtl layout
 	$(SIGNOFF) sim build/crossing/huesteer.toml fullscale recovery --corner $(CROSSING) \
 		--samples 0 -j 6 --out build/crossing/fixed
 	$(SIGNOFF) sim build/crossing/huesteer.toml fullscale --corner ff_1v08_hot --samples 30 -j 6 --out build/crossing/ratio
+	$(SIGNOFF) sim build/crossing/huesteer.toml settling glitch dac --corner $(SPLIT) \
+		--samples 0 --at high_range=0,1 -j 6 --out build/crossing/split
 
 # outside CI: the model over many fixed seeds, unit sigma from the schematic unit's own mismatch runs
 LONGRUN_SEEDS ?= 200
@@ -87,7 +91,7 @@ longrun: rtl layout
 		--runs $(LONGRUN_OUT) > $(LONGRUN_OUT)/summary.txt || status=1; \
 	cat $(LONGRUN_OUT)/summary.txt; exit $$status
 
-# outside CI: power-up with CLK held high, for the datasheet's application notes
+# the power-up rows alone, every corner and both ranges
 POWERUP_OUT ?= build/powerup
 powerup: rtl layout
 	$(SIGNOFF) sim signoff/huesteer.toml powerup --corner typical,slow_cold,fast_hot --samples 0 \

@@ -15,9 +15,10 @@ Vrange ranges 0 {vdd * high_range}
 Rrange ranges range 1k
 
 * codes launched 0.5 ns after a rising edge, each taking over at the next falling edge
-* 127, then 128 at 7.5 ns, 127 at 12.5 ns, 63 at 17.5 ns, 64 at 22.5 ns and 63 at 27.5 ns
+* 127, then 128 at 7.5 ns, 127, 63, 64, 63, 0, 16 and 32 at 42.5 ns
 Vcode code 0 pwl(0 127 5.5n 127 5.51n 128 10.5n 128 10.51n 127 15.5n 127 15.51n 63
-+ 20.5n 63 20.51n 64 25.5n 64 25.51n 63)
++ 20.5n 63 20.51n 64 25.5n 64 25.51n 63 30.5n 63 30.51n 0 35.5n 0 35.51n 16
++ 40.5n 16 40.51n 32)
 Xlines code vddd s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 codelines
 
 * line drivers as in the decoder
@@ -51,11 +52,11 @@ Rln vdd outn 50
 Clp outp 0 2p
 Cln outn 0 2p
 
-* msb8 turns at 127 to 128 and msb4 at 63 to 64
+* the post reads the codes from v(code) and each cell's switching instant from its gate lines
 .control
-save v(outp) v(outn) v(clk) @n.xdut.xswitch7.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch3.xmp.nsg13_lv_nmos[ids]
-tran 20p 32.6n
+save v(outp) v(outn) v(clk) v(code) v(xdut.gp0) v(xdut.gp1) v(xdut.gp2) v(xdut.gp3) v(xdut.gp4) v(xdut.gp5) v(xdut.gp6) v(xdut.gp7) v(xdut.gp8) v(xdut.gp9) v(xdut.gp10) v(xdut.gp11) v(xdut.gp12) v(xdut.gp13) v(xdut.gp14) v(xdut.gp15) v(xdut.gp16) v(xdut.gp17) v(xdut.gp18) v(xdut.gp19) v(xdut.gn0) v(xdut.gn1) v(xdut.gn2) v(xdut.gn3) v(xdut.gn4) v(xdut.gn5) v(xdut.gn6) v(xdut.gn7) v(xdut.gn8) v(xdut.gn9) v(xdut.gn10) v(xdut.gn11) v(xdut.gn12) v(xdut.gn13) v(xdut.gn14) v(xdut.gn15) v(xdut.gn16) v(xdut.gn17) v(xdut.gn18) v(xdut.gn19)
+tran 20p 47.6n
 let vdiff = v(outp) - v(outn)
-wrdata glitch.txt vdiff v(clk) @n.xdut.xswitch7.xmp.nsg13_lv_nmos[ids] @n.xdut.xswitch3.xmp.nsg13_lv_nmos[ids]
+wrdata glitch.txt vdiff v(clk) v(code) v(xdut.gp0) v(xdut.gp1) v(xdut.gp2) v(xdut.gp3) v(xdut.gp4) v(xdut.gp5) v(xdut.gp6) v(xdut.gp7) v(xdut.gp8) v(xdut.gp9) v(xdut.gp10) v(xdut.gp11) v(xdut.gp12) v(xdut.gp13) v(xdut.gp14) v(xdut.gp15) v(xdut.gp16) v(xdut.gp17) v(xdut.gp18) v(xdut.gp19) v(xdut.gn0) v(xdut.gn1) v(xdut.gn2) v(xdut.gn3) v(xdut.gn4) v(xdut.gn5) v(xdut.gn6) v(xdut.gn7) v(xdut.gn8) v(xdut.gn9) v(xdut.gn10) v(xdut.gn11) v(xdut.gn12) v(xdut.gn13) v(xdut.gn14) v(xdut.gn15) v(xdut.gn16) v(xdut.gn17) v(xdut.gn18) v(xdut.gn19)
 .endc
 .end

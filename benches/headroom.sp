@@ -1,41 +1,46 @@
 huesteer unit and switch headroom at code 255 with the output at its lowest
 .include circuits/unit.spice
 .include circuits/switch.spice
+.include circuits/latch.spice
 
-* supplies and reference
+* supplies and reference, IREF scaled over its specified range
 * the supply and both outputs ride on Vstep, which the sensitivity run moves
 Vstep step 0 0
 Vdd vdd step {vdd}
-Iref vdd iref 62.5u
+Iref vdd iref {62.5u * iref_scale}
 Rref vdd iref 100meg
 Vrange ranges 0 {vdd * high_range}
 Rrange ranges range 1k
 Xbias iref range vbn vbc vdd 0 bias
 
 * outputs at code 255, the on side 255 I_LSB below the supply through 50 ohm
-Vlow outp step {vdd - 50 * 255 * 62.5u / (8 + 24 * (1 - high_range))}
+Vlow outp step {vdd - 50 * 255 * 62.5u * iref_scale / (8 + 24 * (1 - high_range))}
 Vhigh outn step {vdd}
 
-* switch gates as the latch drives them
-Vgon gons 0 {vdd}
-Rgon gons gon 1k
-Rgoff goff 0 1k
+* latches transparent with their lines high, so each switch gate sits at the
+* latch's own high level, as in the core
+Vclk clk 0 0
+Vclkb clkb vdd 0
+Vline lines 0 {vddd}
+Rline lines line 1k
 
 * msb cell, four units on one switch pair
 Xu1 cm vbn vbc 0 unit
 Xu2 cm vbn vbc 0 unit
 Xu3 cm vbn vbc 0 unit
 Xu4 cm vbn vbc 0 unit
-Xsm outp outn gon goff cm 0 switch w=24u ng=12
+xlatch0 line clk clkb gpm gnm vdd 0 latch wn=4u wp=16u nf=8 buffer=3
+Xsm outp outn gpm gnm cm 0 switch w=24u ng=12
 
 * isb cell
 Xu5 ci vbn vbc 0 unit
-Xsi outp outn gon goff ci 0 switch w=6u ng=3
+xlatch15 line clk clkb gpi gni vdd 0 latch wn=1u wp=4u nf=2 buffer=3.5
+Xsi outp outn gpi gni ci 0 switch w=6u ng=3
 
 * 1 lsb cell, one finger of a unit
-Xc1 cb vbc nb 0 sg13_lv_nmos w=2.5u l=0.2u ng=1
-Xs1 nb vbn 0 0 sg13_lv_nmos w=2.5u l=4u ng=1
-Xsb outp outn gon goff cb 0 switch w=1.5u ng=1
+Xb cb vbn vbc 0 finger
+xlatch19 line clk clkb gpb gnb vdd 0 latch wn=0.25u wp=1u nf=1 buffer=1.8
+Xsb outp outn gpb gnb cb 0 switch w=1.5u ng=1
 
 * lowest vds - vdsat of the cascodes and sources, every cell weight
 .control
@@ -44,8 +49,8 @@ let msb_cascode = @n.xu1.xmc1.nsg13_lv_nmos[vds] - @n.xu1.xmc1.nsg13_lv_nmos[vds
 let msb_source = @n.xu1.xms1.nsg13_lv_nmos[vds] - @n.xu1.xms1.nsg13_lv_nmos[vdss]
 let isb_cascode = @n.xu5.xmc1.nsg13_lv_nmos[vds] - @n.xu5.xmc1.nsg13_lv_nmos[vdss]
 let isb_source = @n.xu5.xms1.nsg13_lv_nmos[vds] - @n.xu5.xms1.nsg13_lv_nmos[vdss]
-let lsb_cascode = @n.xc1.nsg13_lv_nmos[vds] - @n.xc1.nsg13_lv_nmos[vdss]
-let lsb_source = @n.xs1.nsg13_lv_nmos[vds] - @n.xs1.nsg13_lv_nmos[vdss]
+let lsb_cascode = @n.xb.xmc.nsg13_lv_nmos[vds] - @n.xb.xmc.nsg13_lv_nmos[vdss]
+let lsb_source = @n.xb.xms.nsg13_lv_nmos[vds] - @n.xb.xms.nsg13_lv_nmos[vdss]
 let margins = vector(6)
 let margins[0] = msb_cascode
 let margins[1] = msb_source
@@ -55,6 +60,26 @@ let margins[4] = lsb_cascode
 let margins[5] = lsb_source
 let headroom_mv = vecmin(margins) * 1000
 echo "headroom_mv = $&headroom_mv"
+let msb_cascode_mv = msb_cascode * 1000
+let msb_source_mv = msb_source * 1000
+let isb_cascode_mv = isb_cascode * 1000
+let isb_source_mv = isb_source * 1000
+let lsb_cascode_mv = lsb_cascode * 1000
+let lsb_source_mv = lsb_source * 1000
+echo "msb_cascode_mv = $&msb_cascode_mv"
+echo "msb_source_mv = $&msb_source_mv"
+echo "isb_cascode_mv = $&isb_cascode_mv"
+echo "isb_source_mv = $&isb_source_mv"
+echo "lsb_cascode_mv = $&lsb_cascode_mv"
+echo "lsb_source_mv = $&lsb_source_mv"
+let gate_msb_v = v(gpm)
+let gate_lsb_v = v(gpb)
+let vbn_v = v(vbn)
+let vbc_v = v(vbc)
+echo "gate_msb_v = $&gate_msb_v"
+echo "gate_lsb_v = $&gate_lsb_v"
+echo "vbn_v = $&vbn_v"
+echo "vbc_v = $&vbc_v"
 let common_msb_v = v(cm)
 let common_lsb_v = v(cb)
 echo "common_msb_v = $&common_msb_v"

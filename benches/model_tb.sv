@@ -7,6 +7,7 @@
 //   +record=FILE      output
 //   +sweep            every code 0 to 255 in turn
 //   +samples=N +bin=K a full-scale sine of K periods in N samples
+//   +codes=FILE       the codes of a file, whitespace-separated
 module model_tb;
   localparam int Period = 5000;
 
@@ -15,8 +16,8 @@ module model_tb;
   logic [7:0] code = 8'd128;
   real ioutp, ioutn, voutp, voutn;
 
-  string parameters, record;
-  int file, samples, tone, count;
+  string parameters, record, code_path;
+  int file, samples, tone, count, value;
   real area_p, area_n;
   int codes[$];
 
@@ -40,7 +41,17 @@ module model_tb;
     end else if ($value$plusargs("samples=%d", samples) && $value$plusargs("bin=%d", tone)) begin
       for (int n = 0; n < samples; n++)
         codes.push_back($rtoi($floor(127.5 + 127.5 * $sin(2.0 * 3.14159265358979323846 * tone * n / samples) + 0.5)));
-    end else $fatal(1, "give +sweep, or +samples= and +bin=");
+    end else if ($value$plusargs("codes=%s", code_path)) begin
+      file = $fopen(code_path, "r");
+      if (file == 0) $fatal(1, "cannot read %s", code_path);
+      while ($fscanf(file, "%d", value) == 1) begin
+        if (value < 0 || value > 255) $fatal(1, "code %0d out of range in %s", value, code_path);
+        codes.push_back(value);
+      end
+      if (!$feof(file)) $fatal(1, "%s holds more than codes", code_path);
+      $fclose(file);
+      if (codes.size() == 0) $fatal(1, "%s holds no code", code_path);
+    end else $fatal(1, "give +sweep, +samples= and +bin=, or +codes=");
 
     dut.analog.load_parameters(parameters);
     if ($test$plusargs("dc")) dut.analog.set_dc(1);

@@ -1,39 +1,49 @@
-huesteer power-up with CLK held high, reset low, then the first falling edge of CLK
+huesteer power-up with 100 ns ramps and a compliance-limited reference, code 255 held with CLK low
+.include benches/codelines.spice
 .include circuits/core.spice
-.include circuits/huesteer.spice
 
-* supplies and reference ramp up together in 1 us
-Vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
-Vddd vddd 0 dc {vddd} pwl(0 0 1u {vddd})
-Iref vdd iref dc 62.5u pwl(0 0 1u 62.5u)
-Rref vdd iref 100meg
+* supplies ramp up together in 100 ns, and their dc values give the settled state
+Vdd vdd 0 dc {vdd} pwl(0 0 100n {vdd})
+Vddd vddd 0 dc {vddd} pwl(0 0 100n {vddd})
 
-* CLK rises with the supply and stays high, so the latches hold whatever state they
-* powered up in; its first falling edge comes at 10 us, after the bias has recovered
-* (recovery row, 4.03 us at most), and it then stays low
-Vclk clks 0 dc {vdd} pwl(0 0 1u {vdd} 10u {vdd} 10.00005u 0)
+* reference from a pmos mirror on vdd, fed by an ideal current ramped with the supply
+* The mirror cannot lift the pin above vdd, as a real reference could not, so a
+* bias that takes no current during the ramp shows as a pin pinned near vdd.
+Iin mirror 0 dc 62.5u pwl(0 0 100n 62.5u)
+Xmirror mirror mirror vdd vdd sg13_lv_pmos w=10u l=2u ng=2
+Xsource iref mirror vdd vdd sg13_lv_pmos w=10u l=2u ng=2
+
+* static inputs through their source impedance, latches following the code
+Vcode code 0 255
+Vclk clks 0 0
 Rclk clks clk 50
-* reset held low all the while, which sets the decoder at code 128; D at 0
-Vrst rst_n 0 0
-Vd d0 0 0
-Vrange ranges 0 dc {vdd * high_range} pwl(0 0 1u {vdd * high_range})
+Vrange ranges 0 dc {vdd * high_range} pwl(0 0 100n {vdd * high_range})
 Rrange ranges range 1k
+Xlines code vddd l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 l16 l17 l18 l19 codelines
 
-* dut and loads, as in the dac bench
-Xdut d0 d0 d0 d0 d0 d0 d0 d0 clk rst_n range iref ioutp ioutn vdd vddd 0 huesteer
+* dut and loads
+Xdut l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 l16 l17 l18 l19 clk clkd range iref ioutp ioutn vdd 0 core
 Vmp outp ioutp 0
 Vmn outn ioutn 0
-Rlp vdd outp 50
-Rln vdd outn 50
-Clp outp 0 2p
-Cln outn 0 2p
+Rlp vdd outp 50 noisy=0
+Rln vdd outn 50 noisy=0
 
 .control
-save i(Vmp) i(Vmn)
-* steps of at most 100 ns through the held part, every node from 0 V, as in the
-* recovery bench; the falling edge is a breakpoint
-tran 0.1n 10.02u 0 100n uic
+save i(Vmp) i(Vmn) v(vdd) v(iref)
+tran 10n 25u 0 100n uic
 let diff = i(Vmp) - i(Vmn)
-wrdata powerup.txt diff
+let margin = v(vdd) - v(iref)
+wrdata powerup.txt diff margin
+
+* final value from the operating point
+op
+let diff = i(Vmp) - i(Vmn)
+let margin = v(vdd) - v(iref)
+setplot new
+let point = vector(1)
+setscale point
+let final = op1.diff
+let final_margin = op1.margin
+wrdata powerup_final.txt final final_margin
 .endc
 .end

@@ -198,3 +198,127 @@ case, its severity, the fix and the test or run that covers it.
      - None needed: the glitch is at most 0.63 pV s against 1 pV s. Equal
        gate loads on every latch would remove most of it.
      - glitch bench, project row ``glitch`` in both ranges at every corner
+   * - R17
+     - A full-scale step first moves the wrong way by 82 % of its size in the
+       low range (41 mV, 255 to 0 at typical) and 17 % in the high range,
+       because the full gate swing of the three-times-wider switches couples
+       through their gate-drain capacitance into the outputs. The glitch row
+       cannot see it, because at 127 to 128 and 63 to 64 the widths switched
+       on and off nearly cancel.
+     - serious
+     - FIX_R17
+     - settling bench, figures ``feedthrough_pct`` (project row
+       ``feedthrough``, at most 25 % in both ranges at every corner) and
+       ``cm_rise_mv``; glitch bench with the carries 0 to 16 and 16 to 32;
+       dac bench, figure ``dynamic_spur_dbc`` (project row ``dynamic_spur``,
+       at most -66 dBc in both ranges at every corner); planted fault
+       FAULT_R17
+   * - R18
+     - The model's SFDR equals an ideal quantizer's on the same record, its
+       DC agreement is exact by construction, and its cell timing came from
+       ideal gates through 1 kohm, which put the MSB cells ahead of the ISB
+       cells while the latch-driven circuit has them behind. The low range
+       reused the high range's timing.
+     - serious
+     - FIX_R18
+     - model bench, figure ``model_dynamic_lsb`` (project row
+       ``model_dynamic``, at most 0.5 LSB in both ranges) and
+       ``ideal_sfdr_db`` printed beside ``sfdr_db``
+   * - R19
+     - With 100 ns ramps the reference cascodes wait for the filtered VBC,
+       so only the 29 kohm lift carries IREF, which drives the IREF pin to
+       2.07 V while VDD is 0.87 V, and the run stops at slow_cold in the low
+       range.
+     - serious
+     - FIX_R19
+     - power-up bench in CI with 100 ns ramps and IREF from a PMOS mirror,
+       project rows ``powerup`` (within 20 us) and ``iref_compliance`` (IREF
+       pin at least 0.25 V below VDD from 200 ns after the ramp), both ranges
+       at every corner; the unrepaired bias's run, which fails
+       ``iref_compliance``, is recorded in its design note
+   * - R20
+     - Headroom falls to -5.9 mV at ss, 1.08 V, 85 C in the high range with
+       IREF 20 % high, and the datasheet gave no IREF range.
+     - serious
+     - FIX_R20
+     - headroom bench at 0.8, 1.0 and 1.2 times IREF, project rows
+       ``headroom`` and ``headroom_hot``
+   * - R21
+     - The datasheet's min and max came from the three CI corners, while the
+       crossing runs and the mismatch sweep read worse.
+     - serious
+     - Every min and max in the datasheet and the README is taken over every
+       CI corner, crossing corner and mismatch sample that was run, and names
+       its run.
+     - datasheet tables, each limit with its run
+   * - R22
+     - The range ratio sat 1 % low at ff, 1.08 V, 85 C without mismatch and
+       3.4 sigma from its limit at slow_cold.
+     - minor
+     - FIX_R22
+     - fullscale bench without mismatch at the three corners and at ff,
+       1.08 V, 85 C (crossing run); the 100-sample sweep at slow_cold and
+       fast_hot is run on the drawn bias
+   * - R23
+     - VDD and VDDD were never apart, and the glitch reads 0.748 pV s at VDD
+       1.08 V with VDDD 1.32 V.
+     - minor
+     - Two split-supply crossing corners, ss at 85 C with VDD 1.08 V and
+       VDDD 1.32 V, and ff at -40 C with VDD 1.32 V and VDDD 1.08 V.
+     - ``make crossing`` runs the settling, glitch and dac benches there;
+       the runs are made on the drawn switch row and bias
+   * - R24
+     - Power had no maximum, and the decoder's VDDD power none at all.
+     - minor
+     - The power bench also runs at fast_hot, where the supply power is
+       largest. The decoder's power comes from the flow's power report once
+       the datasheet gives it.
+     - project rows ``power_high_fast_hot`` and ``power_low_fast_hot``
+   * - P5
+     - Drawing the switch row breaks every bench that probes a switch device,
+       because an extracted block is flattened and renumbered.
+     - serious
+     - The glitch and model benches read gate lines and drain-net currents at
+       ports. The linearity and fullscale benches move to the extracted array
+       with schematic switch pairs before the row is drawn.
+     - glitch and model benches; the linearity and fullscale benches move
+       with the drawn switch row
+   * - P6
+     - The bias's circuit fault patches the netlist only, so it stops working
+       once the bias is drawn.
+     - minor
+     - The patch changes the layout script's finger too and rebuilds the GDS.
+     - planted fault ``bias_finger`` once the bias is drawn
+   * - P7
+     - With IREF from a PMOS mirror, recovery alone cannot fail the
+       unrepaired bias, because the mirror clamps the pin near VDD.
+     - serious
+     - A compliance row on the IREF pin.
+     - project row ``iref_compliance`` and the unrepaired bias's recorded run
+   * - P8
+     - A reduced switch drive swing could take the cascode's headroom while
+       the headroom bench, driven from an ideal VDD, still passes.
+     - serious
+     - A reduced swing raises the low level only, and the headroom bench
+       drives its switches from latch instances.
+     - headroom bench
+   * - P9
+     - The CI budget did not close with the longer dac bench and the model's
+       transistor sequence.
+     - minor
+     - The transistor sequence runs on the model bench's nominal runs only,
+       and CI is held near 220 CPU minutes.
+     - CPU table in the verification document
+   * - P10
+     - The carry 15 to 16 cancels its switched widths like 127 to 128.
+     - minor
+     - The glitch bench takes 0 to 16 and 16 to 32, where one MSB turns and
+       nothing turns off.
+     - glitch bench
+   * - P11
+     - A 2 % match of the rails' capacitance guards almost nothing, because
+       the layout's feedthrough path is gate lines crossing the opposite rail.
+     - minor
+     - The drawn switch row's own row is the differential charge of one MSB
+       pair's gate swing.
+     - the switch row's configuration, once the row is drawn

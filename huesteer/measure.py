@@ -231,6 +231,86 @@ def endpoint_error(values, codes):
     return error, largest(error)
 
 
+def period_averages(time, value, start, period, count):
+    """Mean of value over each period from start + i period, i = 0 .. count - 1,
+    by the trapezoidal rule with the ends interpolated."""
+    time = _finite(time, "time", minimum=2)
+    value = _finite(value, "value", time.size)
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time is not strictly increasing")
+    if not period > 0 or count < 1:
+        raise ValueError("period must be positive and count at least 1")
+    edges = start + period * np.arange(count + 1)
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise ValueError(f"periods run from {edges[0]:g} to {edges[-1]:g}, "
+                         f"the record from {time[0]:g} to {time[-1]:g}")
+    instants = np.union1d(time[(time > edges[0]) & (time < edges[-1])], edges)
+    points = np.interp(instants, time, value)
+    areas = np.concatenate(([0.0], np.cumsum((points[1:] + points[:-1]) / 2 * np.diff(instants))))
+    cumulative = areas[np.searchsorted(instants, edges)]
+    return np.diff(cumulative) / period
+
+
+class DynamicSpur(NamedTuple):
+    spur_dbc: float
+    spur_bin: int
+    fundamental_bin: int
+    gain: float
+    delay_share: float
+    offset: float
+
+
+# shortest record whose residual spectrum is read
+DYNAMIC_SAMPLES = 16
+
+
+def dynamic_spur(averages, codes, previous):
+    """Largest spur of the circuit's own in a coherent record of period averages.
+
+    The averages are fitted by least squares as gain ((1 - share) code +
+    share previous code) + offset, where the previous code of the first
+    period is previous, so quantization and a pure delay leave no residual.
+    The spur is the residual's largest bin other than DC, in dB against the
+    tone of the averages."""
+    averages = _finite(averages, "averages", minimum=DYNAMIC_SAMPLES)
+    codes = _finite(codes, "codes", averages.size)
+    if np.any(codes != np.round(codes)) or codes.min() < 0 or codes.max() > CODES - 1:
+        raise ValueError("codes must be whole numbers from 0 to 255")
+    if previous != round(previous) or not 0 <= previous <= CODES - 1:
+        raise ValueError(f"previous code {previous} is not a code")
+    count = averages.size
+
+    code_amplitude = np.abs(np.fft.rfft(codes))
+    top = (count - 1) // 2
+    fundamental = 1 + int(np.argmax(code_amplitude[1:top + 1]))
+    if code_amplitude[fundamental] == 0:
+        raise ValueError("the codes hold no tone")
+    offset = off_bin(code_amplitude, fundamental)
+    if offset > COHERENCE:
+        raise ValueError(f"code tone about {offset:.3f} bins off bin {fundamental}, the record is not coherent")
+
+    before = np.concatenate(([previous], codes[:-1]))
+    design = np.column_stack((codes, before, np.ones(count)))
+    coefficients, _, rank, _ = np.linalg.lstsq(design, averages, rcond=None)
+    if rank < 3:
+        raise ValueError("codes and previous codes cannot be told apart, no fit")
+    residual = averages - design @ coefficients
+    gain = coefficients[0] + coefficients[1]
+    if gain == 0:
+        raise ValueError("the averages do not follow the codes")
+
+    tone = np.abs(np.fft.rfft(averages))[fundamental]
+    spurs = np.abs(np.fft.rfft(residual))
+    if count % 2 == 0:
+        spurs[-1] /= 2
+    spurs[0] = 0
+    spur = int(np.argmax(spurs))
+    if spurs[spur] == 0:
+        raise ValueError("residual is zero, the spur is unbounded")
+    return DynamicSpur(float(20 * np.log10(spurs[spur] / tone)), spur, fundamental,
+                       float(gain), float(coefficients[1] / gain), float(coefficients[2]))
+
+
 def sample(time, value, start, period, count):
     """Values at start + i period, i = 0 .. count - 1, interpolated linearly."""
     time = _finite(time, "time", minimum=2)

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """Model bench: transistor sweeps of the extracted array and switches, the
-real-number model's parameters from them, and the model's figures.
+latch-driven core in time, the real-number model's parameters from them, and
+the model's figures.
 
 Run by signoff once for each corner and mismatch sample, in $SIGNOFF_DIR, with
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST holding the corner and the cells (bias,
-array from its layout, switch). By hand: set those variables, or give
---folder and --header/--netlist.
+array from its layout, switch, latch, clock). By hand: set those variables, or
+give --folder and --header/--netlist.
 """
 
 import argparse
@@ -28,13 +29,33 @@ LOAD = 50.0
 CAPACITANCE = 2e-12
 IREF = 62.5e-6
 RANGES = {"high": 1, "low": 0}
-# lsb of each range, for the full-scale current
+# full-scale current of each range, 256 I_LSB
 FULL_SCALE = {"high": 32 * IREF, "low": 8 * IREF}
 GATE_RESISTANCE = 1e3
+CORE = ROOT / "circuits" / "core.spice"
+# cells fitted together, one delay, time constant and feedthrough charge per
+# ampere for each group
+GROUPS = {"msb": range(0, 15), "isb": range(15, 18), "bin": range(18, 20)}
+# latch-driven core in time: each group's own steps up and down, then the
+# sequence the model is judged on (full-scale steps, the major carries and a
+# sine at fs / 8); the first code is the operating point's
+CALIBRATION = [0, 240, 252, 255, 252, 240, 0]
+CALIBRATION_GROUPS = ["msb", "isb", "bin", "bin", "isb", "msb"]
+CHECK = [255, 0, 255, 127, 128, 127, 63, 64, 63, 128, 218, 255, 218, 128, 37, 0, 37, 128]
+SEQUENCE = CALIBRATION + CHECK
+LINE_LAUNCH = 0.5e-9
+# timing fits: each step's first 2 ns on a 2 ps grid, settled levels from a
+# period's last 0.5 ns
+FIT_WINDOW = 2e-9
+FIT_STEP = 2e-12
+FIT_SETTLED = 0.5e-9
+FIT_ITERATIONS = 60
 # the sine of the spectrum: 1024 samples, 127 periods (24.8 MHz at 200 MS/s)
 SINE_SAMPLES = 1024
 SINE_BIN = 127
 PERIOD = 5e-9
+# the model's testbench closes each period 1 ps ahead of the falling edge
+MODEL_LEAD = 1e-12
 MODEL_SOURCES = [ROOT / "rtl" / "decoder.sv", ROOT / "model" / "analog.sv",
                  ROOT / "model" / "huesteer_model.sv", ROOT / "benches" / "model_tb.sv"]
 # 1 % gradients every 15 degrees, both signs included
@@ -85,7 +106,93 @@ def _state_expression(cell):
     return f"({low} + {share} * ({high} - {low}))"
 
 
-# deck
+# decks
+
+def core_lines(core=CORE):
+    """The core's element lines at the top level, with a zero-volt sense
+    source between each switch pair's common node and its cell's drain net."""
+    text = Path(core).read_text()
+    found = re.search(r"^\.subckt\s+core\b.*?$(.*?)^\.ends", text, re.MULTILINE | re.IGNORECASE | re.DOTALL)
+    if not found:
+        raise ValueError(f"{core}: no subcircuit core")
+    nets = {"ioutp": "railp", "ioutn": "railn", "vss": "0"}
+    lines, senses = [], []
+    for line in found.group(1).splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            raise ValueError(f"{core}: continued lines are not read")
+        fields = line.split()
+        nodes = [nets.get(field.lower(), field) for field in fields[1:]]
+        switch = re.fullmatch(r"xswitch(\d+)", fields[0], re.IGNORECASE)
+        if switch:
+            cell = int(switch.group(1))
+            if nodes[4].lower() != f"cell{cell}":
+                raise ValueError(f"{core}: {fields[0]} has its common node on {nodes[4]}, not cell{cell}")
+            nodes[4] = f"tail{cell}"
+            senses.append(f"Vsense{cell} tail{cell} cell{cell} 0")
+        lines.append(" ".join([fields[0]] + nodes))
+    if len(senses) != CELLS:
+        raise ValueError(f"{core}: {len(senses)} switches, expected {CELLS}")
+    return lines + senses
+
+
+def sequence_stop(codes):
+    """End of the last code's period, the falling clock edge after it."""
+    return len(codes) * PERIOD + PERIOD / 2 + 0.1e-9
+
+
+def dynamic_deck(header, netlist, vdd, codes=SEQUENCE):
+    """The latch-driven core, lines from kit buffers on vddd as in the
+    settling bench, each code launched after a rising clock edge."""
+    lines = [
+        "huesteer model bench, latch-driven core",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        "* supplies, reference and range",
+        f"Vdd vdd 0 {vdd}",
+        "Vddd vddd 0 {vddd}",
+        f"Iref vdd iref {IREF}",
+        "Rref vdd iref 100meg",
+        f"Vrange ranges 0 {vdd}",
+        "Rrange ranges range 1k",
+        "",
+        "* clock, falling at 2.5 ns in every 5 ns period",
+        f"Vclk clks 0 pulse(0 {vdd} 0 50p 50p 2.45n {PERIOD * 1e9:g}n)",
+        "Rclk clks clk 50",
+        "",
+        "* cell lines",
+    ]
+    for k in range(CELLS):
+        points = [(0.0, cell_on(codes[0])[k])]
+        for index in range(1, len(codes)):
+            before, after = cell_on(codes[index - 1])[k], cell_on(codes[index])[k]
+            if before != after:
+                start = (index * PERIOD + LINE_LAUNCH) * 1e9
+                points += [(start, before), (start + 0.05, after)]
+        text = " ".join(f"{time:g}n {'{vddd}' if level else '0'}" for time, level in points)
+        lines += [f"Vline{k} source{k} 0 pwl({text})",
+                  f"Rline{k} source{k} drive{k} 50",
+                  f"Xbuffer{k} line{k} drive{k} vddd 0 sg13g2_buf_1"]
+    lines += ["", "* core, from circuits/core.spice", *core_lines(), "",
+              "* loads",
+              f"Rlp vdd lp {LOAD:g}",
+              f"Rln vdd ln {LOAD:g}",
+              "Vmp lp railp 0",
+              "Vmn ln railn 0",
+              f"Clp railp 0 {CAPACITANCE:g}",
+              f"Cln railn 0 {CAPACITANCE:g}",
+              ".end", ""]
+    return "\n".join(lines)
+
+
+def dynamic_vectors():
+    gates = " ".join(f"v(gp{k}) v(gn{k})" for k in range(CELLS))
+    senses = " ".join(f"i(vsense{k})" for k in range(CELLS))
+    return f"v(clk) i(vmp) i(vmn) {gates} {senses}"
+
 
 def deck(header, netlist, vdd, sizes, transient=True):
     cells = " ".join(f"cell{k}" for k in range(CELLS))
@@ -104,8 +211,8 @@ def deck(header, netlist, vdd, sizes, transient=True):
         "Xbias iref range vbn vbc vdd 0 bias",
         f"Xarray {cells} vbn vbc 0 array",
         "",
-        "* code held for the sweeps, stepped 0 to 255 to 0 in the transient",
-        "Vcode code 0 dc 255 pwl(0 0 1n 0 1.001n 255)",
+        "* code held for the sweeps",
+        "Vcode code 0 dc 255",
         "",
         "* switches, gates from the code through the bench's source impedance",
     ]
@@ -158,11 +265,13 @@ def deck(header, netlist, vdd, sizes, transient=True):
             "dc vcode 0 255 0.5",
             f"wrdata reference_{name}.txt i(vmp) i(vmn) v(railp) v(railn)",
         ]
-        if name == "high" and transient:
+    if transient:
+        lines += ["source dynamic.sp", f"save {dynamic_vectors()}"]
+        for name, level in RANGES.items():
             lines += [
-                "alter vcode dc = 0",
-                "tran 5p 6n",
-                f"wrdata step_{name}.txt v(code) i(vmp) i(vmn) v(railp) v(railn) {currents}",
+                f"alter vrange dc = {vdd * level}",
+                f"tran 20p {sequence_stop(SEQUENCE) * 1e9:.4g}n",
+                f"wrdata core_{name}.txt {dynamic_vectors()}",
             ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -185,6 +294,7 @@ class Cell:
     leak_n: Line
     delay: float
     tau: float
+    charge: float = 0.0
 
 
 def fit_line(voltage, current, vdd, lowest):
@@ -215,54 +325,179 @@ def static_cells(folder, name, vdd):
     return lines
 
 
-def step_timing(time, share, edge):
-    """Delay and time constant of a first-order step with the same centre of
-    area and the same last exit from a 10 % band as share, a cell's steered
-    fraction from 0 to 1 after a gate step at edge. The centre of area keeps
-    the net charge of the gate feedthrough, so the model's cell moves the
-    same charge as the transistors'."""
-    after = time >= edge
-    time, share = np.concatenate(([edge], time[after])), np.concatenate(([0.0], share[after]))
-    centre = time[-1] - np.trapezoid(share, time)
-    outside = np.nonzero(np.abs(share - 1) >= 0.1)[0]
-    last = time[outside[-1] + 1] if outside.size and outside[-1] + 1 < time.size else time[-1]
-    tau = max((last - centre) / (np.log(10) - 1), 1e-12)
-    delay = centre - edge - tau
-    if delay < 0:
-        delay, tau = 0.0, max(centre - edge, 1e-12)
-    return delay, tau
+# timing from the latch-driven core
+
+@dataclass
+class Timing:
+    """A group's step: delay after the falling clock edge, time constant, and
+    the feedthrough charge per ampere of steered current (in seconds)."""
+    delay: float
+    tau: float
+    charge: float
 
 
-def timing(folder, name, vdd):
-    """Delay and settling time constant of every cell after the code step at
-    1 ns, and the capacitance on each output rail."""
-    time, values = measure.read_record(folder / f"step_{name}.txt")
-    if values.shape[1] != 5 + 2 * CELLS:
-        raise ValueError(f"step_{name}.txt: {values.shape[1]} vectors, expected 45")
-    code, load_p, railp = values[:, 0], values[:, 1], values[:, 3]
-    on_p, on_n = values[:, 5::2], values[:, 6::2]
-    edge = measure.crossing(time, code, 127.5, "rising", 0.0)
-    end = edge + 4.9e-9
-    before = (time >= edge - 0.5e-9) & (time < edge)
-    after = (time > end - 0.5e-9) & (time <= end)
-    window = time <= end
-    delays, taus = [], []
+@dataclass
+class CoreRecord:
+    time: np.ndarray
+    edges: np.ndarray
+    difference: np.ndarray
+    gates: np.ndarray
+    senses: np.ndarray
+
+    def mean(self, start, stop, values=None):
+        values = self.difference if values is None else values
+        return measure.period_averages(self.time, values, start, stop - start, 1)[0]
+
+    def averages(self):
+        """Period averages of the differential output, one for each code,
+        over the same windows as the model's testbench."""
+        return measure.period_averages(self.time, self.difference, self.edges[0] - MODEL_LEAD, PERIOD,
+                                       self.edges.size - 1)
+
+
+def read_core(path, vdd, codes=SEQUENCE):
+    """The core's record, with the falling clock edge that steers each code."""
+    time, values = measure.read_record(path)
+    if values.shape[1] != 3 + 3 * CELLS:
+        raise ValueError(f"{path}: {values.shape[1]} vectors, expected clock, two loads, 40 gates and 20 senses")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError(f"{path}: time is not strictly increasing")
+    clock = values[:, 0]
+    first = measure.crossing(time, clock, vdd / 2, "falling", 0.0)
+    edges = first + PERIOD * np.arange(len(codes) + 1)
+    if edges[-1] > time[-1]:
+        raise ValueError(f"{path}: the record ends at {time[-1]:.4g} s, before the last code's period")
+    for index in (1, len(codes) - 1):
+        found = measure.crossing(time, clock, vdd / 2, "falling", edges[index] - PERIOD / 4)
+        if abs(found - edges[index]) > 5e-12:
+            raise ValueError(f"{path}: clock edge {index} at {found:.6g} s, expected {edges[index]:.6g} s")
+    # v(railp) - v(railn) from the load currents
+    difference = LOAD * (values[:, 2] - values[:, 1])
+    return CoreRecord(time, edges, difference, values[:, 3:3 + 2 * CELLS], values[:, 3 + 2 * CELLS:])
+
+
+def step_response(time, rc, delay, tau, charge):
+    """Differential output of a unit step of steered current after delay with
+    time constant tau, through the load pole rc, with the feedthrough charge
+    (per ampere of the step) released with the same time constant, as the
+    model computes it."""
+    if abs(rc - tau) < 1e-3 * rc:
+        tau = rc * (1 - 1e-3)
+    x = np.maximum(time - delay, 0.0)
+    slow, fast = np.exp(-x / rc), np.exp(-x / tau)
+    moved = 1 - (rc * slow - tau * fast) / (rc - tau)
+    released = (slow - fast) / (rc - tau)
+    return np.where(time > delay, moved + charge * released, 0.0)
+
+
+def least_squares(residual, start, lower, upper, iterations=FIT_ITERATIONS):
+    """Levenberg-Marquardt within bounds, Jacobian by forward differences."""
+    x = np.array(start, dtype=float)
+    lower, upper = np.asarray(lower, dtype=float), np.asarray(upper, dtype=float)
+    r = residual(x)
+    cost = r @ r
+    damping = 1e-3
+    for _ in range(iterations):
+        jacobian = np.empty((r.size, x.size))
+        for i in range(x.size):
+            h = 1e-6 * max(abs(x[i]), 1.0)
+            shifted = x.copy()
+            shifted[i] += h
+            jacobian[:, i] = (residual(shifted) - r) / h
+        normal, gradient = jacobian.T @ jacobian, jacobian.T @ r
+        while damping < 1e12:
+            step = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-30), -gradient)
+            trial = np.clip(x + step, lower, upper)
+            trial_r = residual(trial)
+            if trial_r @ trial_r < cost:
+                break
+            damping *= 10
+        else:
+            break
+        gain = cost - trial_r @ trial_r
+        x, r, cost, damping = trial, trial_r, trial_r @ trial_r, max(damping / 10, 1e-9)
+        if gain < 1e-10 * cost:
+            break
+    return x
+
+
+def gate_delays(record, codes=CALIBRATION):
+    """Each cell's mean instant after the clock edge at which its gate lines
+    cross, over the calibration steps that move it."""
+    instants = [[] for _ in range(CELLS)]
+    for index in range(1, len(codes)):
+        edge = record.edges[index]
+        before, after = cell_on(codes[index - 1]), cell_on(codes[index])
+        for k in range(CELLS):
+            if before[k] == after[k]:
+                continue
+            lines = record.gates[:, 2 * k] - record.gates[:, 2 * k + 1]
+            found = measure.crossing(record.time, lines, 0.0, "rising" if after[k] else "falling", edge)
+            if found > edge + PERIOD / 2:
+                raise ValueError(f"cell {k}: its gate lines cross {found - edge:.4g} s after the clock edge")
+            instants[k].append(found - edge)
+    if any(not found for found in instants):
+        raise ValueError("the calibration codes leave a cell unmoved")
+    return np.array([np.mean(found) for found in instants])
+
+
+def check_senses(record, currents):
+    """Each cell's current through its sense source at the end of the record
+    against its sweep, which catches a core copied onto the wrong nets."""
+    stop = record.edges[-1]
     for k in range(CELLS):
-        steered = on_p[:, k] - on_n[:, k]
-        start, final = steered[before].mean(), steered[after].mean()
-        if not final - start > 0:
-            raise ValueError(f"cell {k}: its current did not move to IOUTP in the step")
-        delay, tau = step_timing(time[window], (steered[window] - start) / (final - start), edge)
-        delays.append(delay)
-        taus.append(tau)
+        found = record.mean(stop - FIT_SETTLED, stop, record.senses[:, k])
+        if abs(found / currents[k] - 1) > 0.1:
+            raise ValueError(f"cell {k}: {found:.4g} A through its sense source, {currents[k]:.4g} A in the sweep")
 
-    # C dv/dt = load current - cell currents, over the step
-    inside = (time >= edge) & (time <= end)
-    charge = np.trapezoid(load_p[inside] - on_p[inside].sum(axis=1), time[inside])
-    swing = railp[inside][-1] - railp[inside][0]
-    if abs(swing) < 1e-3:
-        raise ValueError("the output rail did not move in the step")
-    return np.array(delays), np.array(taus), float(charge / swing)
+
+def fit_core(record, currents, codes=CALIBRATION, groups=CALIBRATION_GROUPS):
+    """Load pole and each group's timing from the calibration steps, each
+    step fitted in shape and, exactly where the fit allows, in area, which is
+    what a period average sees. Cells take their group's delay shifted by
+    their own gate crossing."""
+    check_senses(record, currents)
+    grid = np.arange(0.0, FIT_WINDOW, FIT_STEP)
+    steps = []
+    for index in range(1, len(codes)):
+        edge, following = record.edges[index], record.edges[index + 1]
+        before = record.mean(edge - FIT_SETTLED, edge)
+        after = record.mean(following - FIT_SETTLED, following)
+        if abs(after - before) < 1e-6:
+            raise ValueError(f"calibration step {codes[index - 1]} to {codes[index]}: the output did not move")
+        area = record.mean(edge, following) * PERIOD - after * PERIOD
+        shape = np.interp(edge + grid, record.time, record.difference) - before
+        steps.append((list(GROUPS).index(groups[index - 1]), after - before, area, shape))
+
+    crossings = gate_delays(record, codes)
+    names = list(GROUPS)
+    start = [100.0]
+    for name in names:
+        start += [float(np.mean(crossings[list(GROUPS[name])])) * 1e12, 30.0, 0.0]
+
+    def residual(x):
+        parts = []
+        rc = x[0] * 1e-12
+        for group, change, area, shape in steps:
+            delay, tau, charge = x[1 + 3 * group:4 + 3 * group] * 1e-12
+            parts.append(shape - change * step_response(grid, rc, delay, tau, charge))
+            parts.append([(change * (charge - delay - tau - rc) - area) / FIT_STEP])
+        return np.concatenate(parts)
+
+    lower = [10.0] + [0.0, 1.0, -2000.0] * len(names)
+    upper = [1000.0] + [3000.0, 1000.0, 2000.0] * len(names)
+    found = least_squares(residual, start, lower, upper) * 1e-12
+    timings = {name: Timing(*found[1 + 3 * g:4 + 3 * g]) for g, name in enumerate(names)}
+
+    delays, taus, charges = np.zeros(CELLS), np.zeros(CELLS), np.zeros(CELLS)
+    for name, cells in GROUPS.items():
+        cells = list(cells)
+        weights = currents[cells] / currents[cells].sum()
+        shift = crossings[cells] - weights @ crossings[cells]
+        delays[cells] = np.maximum(timings[name].delay + shift, 0.0)
+        taus[cells] = timings[name].tau
+        charges[cells] = timings[name].charge * currents[cells]
+    return found[0], timings, crossings, delays, taus, charges
 
 
 def transistor_transfer(folder, name):
@@ -320,7 +555,8 @@ def parameter_text(vdd, capacitance, cells, units, errors=None):
     rows = [f"{vdd:.9g} {LOAD:.9g} {capacitance:.9g}"]
     for cell in cells:
         numbers = [cell.on_p.a, cell.on_p.g, cell.on_n.a, cell.on_n.g,
-                   cell.leak_p.a, cell.leak_p.g, cell.leak_n.a, cell.leak_n.g, cell.delay, cell.tau]
+                   cell.leak_p.a, cell.leak_p.g, cell.leak_n.a, cell.leak_n.g,
+                   cell.delay, cell.tau, cell.charge]
         rows.append(" ".join(f"{number:.12e}" for number in numbers))
     rows.append(str(len(units)))
     for cell, share, slot in units:
@@ -361,6 +597,16 @@ class Model:
             raise ValueError("model sweep: unknown output current")
         return table[:, 1], table[:, 2]
 
+    def codes(self, text, codes):
+        """Period averages of the differential load voltage over a code sequence."""
+        path = self.folder / "codes.txt"
+        path.write_text(" ".join(str(code) for code in codes) + "\n")
+        table, _ = self._run(text, [f"+codes={path}"])
+        if table.shape != (len(codes), 7) or np.any(table[:, 0] != codes) or not np.all(np.isfinite(table)):
+            raise ValueError("model sequence: record incomplete, out of order or unknown")
+        path.unlink()
+        return table[:, 5] - table[:, 6]
+
     def sine(self, text, samples, tone):
         """Period averages of the differential load voltage over a sine, in time."""
         table, _ = self._run(text, [f"+samples={samples}", f"+bin={tone}"])
@@ -388,25 +634,50 @@ def worst(values):
     return float(np.max(np.abs(values)))
 
 
-def figures(folder, vdd, units, baseline_units, model, sine=True):
+def dynamic_error(model, transistors, lsb, judged=slice(len(CALIBRATION), None)):
+    """Largest difference of the period-averaged differential outputs over
+    the judged codes, in LSB."""
+    model, transistors = np.asarray(model, dtype=float), np.asarray(transistors, dtype=float)
+    if model.shape != transistors.shape or not np.all(np.isfinite(model - transistors)):
+        raise ValueError("model and transistor sequences differ in length or hold unknown values")
+    if not lsb > 0:
+        raise ValueError("the LSB must be positive")
+    return worst((model - transistors)[judged]) / lsb
+
+
+def ideal_codes(samples, tone):
+    """The sine's codes, as the model's testbench rounds them."""
+    n = np.arange(samples)
+    return np.floor(127.5 + 127.5 * np.sin(2 * np.pi * tone * n / samples) + 0.5)
+
+
+def figures(folder, vdd, units, baseline_units, model, nominal=True):
     results = {}
-    errors = {"gradient": [], "bowl": [], "baseline": [], "fullscale": [], "inl": []}
+    errors = {"gradient": [], "bowl": [], "baseline": [], "fullscale": [], "inl": [], "dynamic": []}
     for name in RANGES:
         lines = static_cells(folder, name, vdd)
-        if not sine:
+        currents = np.array([(on_p.a + on_n.a) / 2 for on_p, on_n, _, _ in lines])
+        reference_p, reference_n = transistor_transfer(folder, name)
+        if nominal:
+            record = read_core(folder / f"core_{name}.txt", vdd)
+            rc, timings, crossings, delays, taus, charges = fit_core(record, currents)
+            capacitance = rc / LOAD
+            results[f"cout_{name}_pf"] = capacitance * 1e12
+            for group, timing in timings.items():
+                cells = list(GROUPS[group])
+                results[f"gate_{group}_{name}_ps"] = float(np.mean(crossings[cells])) * 1e12
+                results[f"delay_{group}_{name}_ps"] = timing.delay * 1e12
+                results[f"tau_{group}_{name}_ps"] = timing.tau * 1e12
+                results[f"charge_{group}_{name}_fc"] = float(np.mean(charges[cells])) * 1e15
+        else:
             # mismatch runs judge the DC agreement only, so their cells carry no timing
-            delays, taus, rail = np.zeros(CELLS), np.full(CELLS, 1e-12), CAPACITANCE
-        elif name == "high":
-            delays, taus, rail = timing(folder, name, vdd)
-            results["cout_pf"] = rail * 1e12
-        cells = [Cell(*line, delays[k], taus[k]) for k, line in enumerate(lines)]
-        capacitance = rail
+            delays, taus, charges, capacitance = np.zeros(CELLS), np.full(CELLS, 1e-12), np.zeros(CELLS), CAPACITANCE
+        cells = [Cell(*line, delays[k], taus[k], charges[k]) for k, line in enumerate(lines)]
 
         # the model against the transistors, same sample
-        nominal = parameter_text(vdd, capacitance, cells, units)
-        (folder / f"parameters_{name}.txt").write_text(nominal)
-        reference_p, reference_n = transistor_transfer(folder, name)
-        model_p, model_n = model.sweep(nominal)
+        parameters = parameter_text(vdd, capacitance, cells, units)
+        (folder / f"parameters_{name}.txt").write_text(parameters)
+        model_p, model_n = model.sweep(parameters)
         reference_inl, model_inl = inl(reference_p - reference_n), inl(model_p - model_n)
         errors["inl"].append(worst(model_inl - reference_inl))
         errors["fullscale"] += [abs(model_p[255] / reference_p[255] - 1) * 100,
@@ -414,6 +685,13 @@ def figures(folder, vdd, units, baseline_units, model, sine=True):
         results[f"transistor_inl_{name}_lsb"] = worst(reference_inl)
         results[f"model_inl_{name}_lsb"] = worst(model_inl)
         results[f"ifs_{name}_ma"] = reference_p[255] * 1e3
+
+        # the short sequence, model against the latch-driven core
+        if nominal:
+            lsb = LOAD * abs((reference_p[255] - reference_n[255]) - (reference_p[0] - reference_n[0])) / 255
+            dynamic = dynamic_error(model.codes(parameters, SEQUENCE), record.averages(), lsb)
+            results[f"model_dynamic_{name}_lsb"] = dynamic
+            errors["dynamic"].append(dynamic)
 
         # gradients and bowls move the units of the layout
         for angle in GRADIENT_ANGLES:
@@ -429,11 +707,12 @@ def figures(folder, vdd, units, baseline_units, model, sine=True):
         results[f"bowl_inl_{name}_lsb"] = drawn_bowl
         results[f"baseline_bowl_inl_{name}_lsb"] = baseline_bowl
 
-        if sine and name == "high":
-            table = model.sine(parameter_text(vdd, capacitance, cells, units), SINE_SAMPLES, SINE_BIN)
+        if nominal and name == "high":
+            table = model.sine(parameters, SINE_SAMPLES, SINE_BIN)
             difference = (table[:, 5] - table[:, 6])
             spectrum = measure.sfdr(difference, SINE_BIN)
             results["sfdr_db"] = spectrum.sfdr_db
+            results["ideal_sfdr_db"] = measure.sfdr(ideal_codes(SINE_SAMPLES, SINE_BIN), SINE_BIN).sfdr_db
             results["sfdr_spur_bin"] = spectrum.spur_bin
             np.savetxt(folder / "model_samples.txt", -difference / LOAD, fmt="%.12e")
 
@@ -441,6 +720,8 @@ def figures(folder, vdd, units, baseline_units, model, sine=True):
     results["bowl_ratio"] = max(errors["bowl"])
     results["fullscale_error_pct"] = max(errors["fullscale"])
     results["inl_error_lsb"] = max(errors["inl"])
+    if errors["dynamic"]:
+        results["model_dynamic_lsb"] = max(errors["dynamic"])
     return results
 
 
@@ -452,7 +733,8 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
     parser.add_argument("--layout", default=str(ROOT / "build" / "layout" / "array.gds"))
     parser.add_argument("--seed", default=os.environ.get("SIGNOFF_SEED"),
-                        help="mismatch sample; a sampled run leaves out the step and the sine in time")
+                        help="mismatch sample, empty on nominal runs; a sampled run leaves out the core "
+                             "sequence, the timing fit and the sine")
     args = parser.parse_args(argv)
     for name in ("folder", "header", "netlist", "vdd"):
         if getattr(args, name) in (None, ""):
@@ -464,15 +746,17 @@ def main(argv=None):
         units = drawn_units(args.layout)
         baseline = plan_units(floorplan.row_by_row())
         nominal = args.seed in (None, "")
-        (folder / "model.sp").write_text(deck(Path(args.header).resolve(), Path(args.netlist).resolve(),
-                                              args.vdd, switch_sizes(), transient=nominal))
+        header, netlist = Path(args.header).resolve(), Path(args.netlist).resolve()
+        (folder / "model.sp").write_text(deck(header, netlist, args.vdd, switch_sizes(), transient=nominal))
+        if nominal:
+            (folder / "dynamic.sp").write_text(dynamic_deck(header, netlist, args.vdd))
         result = subprocess.run(["ngspice", "-b", "model.sp"], cwd=folder, capture_output=True, text=True)
         (folder / "ngspice.log").write_text(result.stdout + result.stderr)
         if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted", result.stdout + result.stderr,
                                                 re.MULTILINE | re.IGNORECASE):
             raise RuntimeError(f"ngspice failed (exit {result.returncode}), see {folder / 'ngspice.log'}")
         model = Model(folder)
-        results = figures(folder, args.vdd, units, baseline, model, sine=nominal)
+        results = figures(folder, args.vdd, units, baseline, model, nominal)
     except (OSError, ValueError, RuntimeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

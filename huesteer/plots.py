@@ -25,8 +25,6 @@ matplotlib.use("Agg")
 
 SAMPLE_RATE = 200e6
 SETTLING_LIMIT = 3.5e-9
-# launch instants of the settling deck's step source, each moving the output at the next falling edge
-STEP_LAUNCHES = (10.5e-9, 25.5e-9)
 WIDTH, HEIGHT, DPI = 6.4, 4.0, 100
 MAX_BYTES = 60_000
 FLOOR_DB = -140.0
@@ -197,12 +195,13 @@ def settling_record(run):
         posts.settling(run.path, run.vdd)
     where = f"settling post on {run.path}"
     values = figures(printed.getvalue(), where)
-    up, down, lsb = (figure(values, name, where) for name in ("settle_up_ns", "settle_down_ns", "lsb_mv"))
+    names = ("settle_up_ns", "settle_down_ns", "edge_up_ns", "edge_down_ns", "lsb_mv")
+    up, down, edge_up, edge_down, lsb = (figure(values, name, where) for name in names)
     time, columns = measure.read_record(run.path / "settling.txt")
-    output, clock = columns[:, 0], columns[:, 1]
+    output = columns[:, 0]
 
     # final values as the post takes them, the last nanosecond before each window ends
-    edges = [measure.crossing(time, clock, run.vdd / 2, "falling", launch) for launch in STEP_LAUNCHES]
+    edges = [edge_up * 1e-9, edge_down * 1e-9]
     ends = [edges[1] - 0.1e-9, time[-1]]
     steps = []
     for edge, end, settle in zip(edges, ends, (up, down)):

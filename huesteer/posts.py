@@ -20,20 +20,17 @@ RANGE_CHANGE = 50e-6
 RECORD_END = 100e-6
 LOAD = 50.0
 
-# transitions of the glitch deck: name, launch after a rising edge, switch
-# column of the record, code step
-GLITCH_STEPS = (
-    ("up128", 5.5e-9, 0, 1),
-    ("down127", 10.5e-9, 0, -1),
-    ("up64", 20.5e-9, 1, 1),
-    ("down63", 25.5e-9, 1, -1),
-)
 GLITCH_AVERAGE = 1e-9
+# the benches' load on each output, 50 ohm and 2 pF
+LOAD_TAU = 50 * 2e-12
 MSB_WEIGHT = 16
+MSB_CELLS = 15
+CELLS = 20
 
-# power-up deck: first falling edge of CLK, record after it, reference current
-POWERUP_EDGE = 10e-6
-POWERUP_TAIL = 15e-9
+# power-up deck: supply ramp, start of the compliance window, record end, reference current
+POWERUP_RAMP = 100e-9
+POWERUP_MARGIN_START = POWERUP_RAMP + 200e-9
+POWERUP_END = 25e-6
 POWERUP_IREF = 62.5e-6
 
 
@@ -58,38 +55,68 @@ def _window(time, value, start, stop):
     return value[inside]
 
 
+def _falling_edges(time, clock, vdd):
+    below = clock < vdd / 2
+    indices = np.flatnonzero(below[1:] & ~below[:-1])
+    return [measure.crossing(time, clock, vdd / 2, "falling", time[index]) for index in indices]
+
+
+def _step_edges(time, output, clock, vdd):
+    """The falling clock edges that move the output by a full-scale step,
+    code up then code down, read from the output's held levels."""
+    edges = [edge for edge in _falling_edges(time, clock, vdd) if edge - 1e-9 >= time[0]]
+    if len(edges) < 2:
+        raise ValueError("the record holds fewer than two falling clock edges")
+    held = [float(_window(time, output, edge - 1e-9, edge - 0.1e-9).mean()) for edge in edges]
+    held.append(float(_window(time, output, time[-1] - 1e-9, time[-1]).mean()))
+    moves = np.diff(held)
+    largest = np.argsort(np.abs(moves))[::-1][:2]
+    first, second = sorted(largest)
+    if not (moves[first] * moves[second] < 0 and abs(moves[largest[1]]) > 0.5 * abs(moves[largest[0]])):
+        raise ValueError("the record holds no full-scale step out and back")
+    return [edges[first], edges[second]]
+
+
 def settling(folder, vdd):
     """Full-scale steps up and down: settling from each falling clock edge to
-    0.5 LSB, and the deepest dip of any switch pair's common node."""
+    0.5 LSB, the wrong-way peak of the output, and the deepest dip and
+    highest rise of any switch pair's common node."""
     time, values = measure.read_record(folder / "settling.txt")
     if values.shape[1] < 3:
         raise ValueError("settling.txt needs the output, the clock and at least one common node")
     output, clock, commons = values[:, 0], values[:, 1], values[:, 2:]
 
-    # steps are launched at 10.5 and 25.5 ns and move at the next falling edge
-    edges = [measure.crossing(time, clock, vdd / 2, "falling", launch) for launch in (10.5e-9, 25.5e-9)]
+    edges = _step_edges(time, output, clock, vdd)
     ends = [edges[1] - 0.1e-9, time[-1]]
     finals = [float(_window(time, output, end - 1e-9, end).mean()) for end in ends]
-    before = float(_window(time, output, edges[0] - 1e-9, edges[0] - 0.1e-9).mean())
-    lsb = abs(finals[0] - before) / 255
+    befores = [float(_window(time, output, edge - 1e-9, edge - 0.1e-9).mean()) for edge in edges]
+    lsb = abs(finals[0] - befores[0]) / 255
     if lsb == 0:
         raise ValueError("the output did not move")
 
-    for step, (edge, end, final) in enumerate(zip(edges, ends, finals), 1):
+    wrong = []
+    for step, (edge, end, before, final) in enumerate(zip(edges, ends, befores, finals), 1):
         window = time <= end
         settle = measure.settling_time(time[window], output[window], edge, final, 0.5 * lsb, HOLD)
         print(f"settle_ns = {settle * 1e9:.6g}")
         print(f"settle_{'up' if step == 1 else 'down'}_ns = {settle * 1e9:.6g}")
+        away = (before - _window(time, output, edge, end)) * np.sign(final - before)
+        wrong.append(max(float(away.max()), 0.0) / abs(final - before))
 
-    dips, lowest = [], []
+    dips, rises, lowest = [], [], []
     for column in commons.T:
         for edge in edges:
             settled = float(_window(time, column, edge - 1e-9, edge - 0.1e-9).mean())
-            low = float(_window(time, column, edge, edge + PERIOD / 2).min())
-            dips.append(settled - low)
-            lowest.append(low)
+            after = _window(time, column, edge, edge + PERIOD / 2)
+            dips.append(settled - float(after.min()))
+            rises.append(float(after.max()) - settled)
+            lowest.append(float(after.min()))
     print(f"cm_dip_mv = {max(dips) * 1e3:.6g}")
+    print(f"cm_rise_mv = {max(rises) * 1e3:.6g}")
     print(f"cm_lowest_v = {min(lowest):.6g}")
+    print(f"feedthrough_pct = {max(wrong) * 100:.6g}")
+    print(f"edge_up_ns = {edges[0] * 1e9:.6g}")
+    print(f"edge_down_ns = {edges[1] * 1e9:.6g}")
     print(f"lsb_mv = {lsb * 1e3:.6g}")
 
 
@@ -107,72 +134,118 @@ def _mean_before(time, value, instant):
     return _integral(time, value, instant - GLITCH_AVERAGE, instant) / GLITCH_AVERAGE
 
 
+def _held_code(time, code, instant):
+    value = float(np.interp(instant, time, code))
+    nearest = round(value)
+    if not 0 <= nearest <= 255 or abs(value - nearest) > 0.1:
+        raise ValueError(f"the code reads {value:.4g} at {instant:g} s, not a code")
+    return nearest
+
+
 def glitch(folder, vdd):
-    """Glitch impulse of the major carries 127 to 128 and back and 63 to 64
-    and back.
+    """Glitch impulse of every transition in which exactly one MSB cell turns
+    and the code moves by 16 or less (the major carries, and 0 to 16 and 16
+    to 32, where nothing turns off), and the skew of the switching cells.
 
-    v(t) is the differential output v(outp) - v(outn). A transition's switches
-    move at the falling clock edge t_e, and its window runs to the next
-    falling edge, where the next code takes over. v0 is the mean of v over the
-    last 1 ns before t_e and v1 the mean over the last 1 ns of the window. The
-    ideal step jumps from v0 to v1 at t_s, the instant at which the drain
-    current of the MSB switch that the transition turns (msb8 at 127 and 128,
-    msb4 at 63 and 64, the XMP device) crosses the midpoint of its own change.
-    The glitch impulse is the net area of v minus the ideal step from t_e to
-    the end of the window, in pV s. glitch_pvs is the largest magnitude of the
-    four, glitch_peak_mv the largest |v - ideal| in any window.
+    v(t) is the differential output v(outp) - v(outn). The record's code
+    vector is read at each falling clock edge t_e, and every edge that changes
+    it opens a window that runs to the next falling edge. v0 is the mean of v
+    over the last 1 ns before t_e and v1 the mean over the last 1 ns of the
+    window. A cell switches at the instant its gate lines gp and gn cross. The
+    ideal step jumps from v0 to v1 at t_s, the switching instant of the
+    turning MSB cell. The glitch impulse is the net area of v minus the ideal
+    step from t_e to the end of the window, in pV s. glitch_pvs is the largest
+    magnitude over the major carries (a change of one code), glitch_peak_mv
+    the largest |v - ideal| in any window, and skew_ps the largest spread of
+    switching instants among the cells that turn at one edge, over every code
+    change.
 
-    The code step of the differential output is taken from the 64-code step
-    between the held codes 127 and 63. Every transition must move the output
-    by one such step, within 0.75 of a step (wider than the DNL limit), and
-    its switch by 16 LSB within half of that, or the record is refused.
+    A carry of 16 codes moves the output by 16 steps, and the load's own pole
+    alone leaves 16 steps times its time constant under the ideal step, which
+    is no glitch of the DAC. For these carries the ideal step is passed
+    through the load's pole (50 ohm and 2 pF), and carry_pvs is the largest
+    magnitude of their net areas against it.
+
+    The code step of the differential output is the slope of a straight line
+    through the held levels against their codes. Each measured transition must
+    move the output by its code change within 0.75 of a step (wider than the
+    DNL limit), and every cell the code turns must cross its gate lines
+    inside the window, or the record is refused.
     """
     time, values = measure.read_record(folder / "glitch.txt")
-    if values.shape[1] != 4:
-        raise ValueError("glitch.txt needs the output, the clock and two switch currents")
+    if values.shape[1] != 3 + 2 * CELLS:
+        raise ValueError(f"glitch.txt needs the output, the clock, the code and {2 * CELLS} gate lines")
     if np.any(np.diff(time) <= 0):
         raise ValueError("glitch.txt: time is not strictly increasing")
-    output, clock, switches = values[:, 0], values[:, 1], values[:, 2:]
+    output, clock, code = values[:, 0], values[:, 1], values[:, 2]
+    gates = values[:, 3:3 + CELLS] - values[:, 3 + CELLS:]
 
-    windows = []
-    for name, launch, column, step in GLITCH_STEPS:
-        edge = measure.crossing(time, clock, vdd / 2, "falling", launch)
-        end = measure.crossing(time, clock, vdd / 2, "falling", edge + PERIOD / 2)
-        windows.append((name, edge, end, switches[:, column], step))
+    # codes in effect after each falling edge
+    edges = [edge for edge in _falling_edges(time, clock, vdd) if edge - GLITCH_AVERAGE >= time[0]]
+    if len(edges) < 3:
+        raise ValueError("glitch.txt holds fewer than three falling clock edges")
+    codes = [_held_code(time, code, edge) for edge in edges]
+    if codes[-1] != codes[-2] or _held_code(time, code, time[-1]) != codes[-1]:
+        raise ValueError("the record ends before the window of its last code change closes")
+    changes = [(edges[k], edges[k + 1], codes[k - 1], codes[k])
+               for k in range(1, len(edges) - 1) if codes[k] != codes[k - 1]]
 
-    # code 127 ends the down127 window, code 63 starts the up64 one
-    held_127 = _mean_before(time, output, windows[1][2])
-    held_63 = _mean_before(time, output, windows[2][1])
-    code_step = (held_63 - held_127) / 64
+    # code step from the held levels
+    held = [(codes[k - 1], _mean_before(time, output, edges[k])) for k in range(1, len(edges))]
+    held_codes, held_levels = np.array(held).T
+    if np.ptp(held_codes) == 0:
+        raise ValueError("the code never changes")
+    code_step = -float(np.polyfit(held_codes, held_levels, 1)[0])
     if not code_step > 0:
-        raise ValueError("the output did not fall from code 63 to code 127")
+        raise ValueError("the output does not fall as the code rises")
     lsb = code_step / 2
 
-    areas, peaks = [], []
-    for name, edge, end, current, step in windows:
-        before, after = _mean_before(time, output, edge), _mean_before(time, output, end)
-        moved = (before - after) * step / code_step
-        if not 0.25 <= moved <= 1.75:
-            raise ValueError(f"{name}: the output moved by {moved:.3g} codes, not one")
-        start, final = _mean_before(time, current, edge), _mean_before(time, current, end)
-        turned = (final - start) * step / (MSB_WEIGHT * lsb / LOAD)
-        if not 0.5 <= turned <= 1.5:
-            raise ValueError(f"{name}: the msb switch moved by {turned:.3g} of its 16 LSB")
-        instant = measure.crossing(time, current, (start + final) / 2, "rising" if step > 0 else "falling", edge)
-        if instant >= end:
-            raise ValueError(f"{name}: the msb switch turned after the window")
+    areas, carries, peaks, spreads = [], [], [], []
+    for edge, end, old, new in changes:
+        before_on, after_on = cell_on(old), cell_on(new)
+        turning = [k for k in range(CELLS) if before_on[k] != after_on[k]]
+        instants = {}
+        for k in turning:
+            start, final = _mean_before(time, gates[:, k], edge), _mean_before(time, gates[:, k], end)
+            if not (start > 0) == before_on[k] or not (final > 0) == after_on[k]:
+                raise ValueError(f"code {old} to {new}: cell {k} did not turn")
+            instants[k] = measure.crossing(time, gates[:, k], 0.0, "rising" if after_on[k] else "falling", edge)
+            if instants[k] >= end:
+                raise ValueError(f"code {old} to {new}: cell {k} turned after the window")
+        spreads.append(max(instants.values()) - min(instants.values()))
 
+        msbs = [k for k in turning if k < MSB_CELLS]
+        if abs(new - old) > MSB_WEIGHT or len(msbs) != 1:
+            continue
+        name = f"{'up' if new > old else 'down'}{new}"
+        before, after = _mean_before(time, output, edge), _mean_before(time, output, end)
+        moved = (before - after) / code_step
+        if abs(moved - (new - old)) > 0.75:
+            raise ValueError(f"{name}: the output moved by {moved:.3g} codes, not {new - old}")
+
+        instant = instants[msbs[0]]
         area = _integral(time, output, edge, end) - before * (instant - edge) - after * (end - instant)
         inside = (time >= edge) & (time <= end)
         ideal = np.where(time[inside] < instant, before, after)
-        areas.append((name, area))
+        if abs(new - old) == 1:
+            areas.append((name, area))
+        else:
+            area -= (before - after) * LOAD_TAU * (1 - np.exp(-(end - instant) / LOAD_TAU))
+            carries.append((name, area))
         peaks.append(float(np.abs(output[inside] - ideal).max()))
+    if not areas or not carries:
+        raise ValueError("the record needs a major carry and a carry of 16 codes in which one MSB cell turns")
 
     worst = measure.largest([area for _, area in areas])
     print(f"glitch_pvs = {abs(worst.value) * 1e12:.6g}")
     for name, area in areas:
         print(f"glitch_{name}_pvs = {area * 1e12:.6g}")
+    worst = measure.largest([area for _, area in carries])
+    print(f"carry_pvs = {abs(worst.value) * 1e12:.6g}")
+    for name, area in carries:
+        print(f"carry_{name}_pvs = {area * 1e12:.6g}")
     print(f"glitch_peak_mv = {max(peaks) * 1e3:.6g}")
+    print(f"skew_ps = {max(spreads) * 1e12:.6g}")
     print(f"lsb_mv = {lsb * 1e3:.6g}")
     print(f"diff_lsb_mv = {code_step * 1e3:.6g}")
 
@@ -241,28 +314,36 @@ def recovery(folder):
 
 
 def powerup(folder, high_range):
-    """Power-up with CLK held high and reset low (powerup.txt): the
-    differential current that the holding latches give before the first
-    falling edge of CLK, and the time from that edge to the last exit from
-    +-0.5 LSB of the code-128 value that reset sets, or 0 where the latches
-    powered up holding that value and the edge moves nothing. The LSB is the
-    ideal one, I_FS / 256 with I_FS = 32 or 8 IREF."""
+    """Power-up with 100 ns ramps and IREF from a PMOS mirror, code 255 held
+    with CLK low. powerup.txt holds the differential current and VDD minus the
+    IREF pin, powerup_final.txt both at the operating point.
+
+    powerup_us runs from the start of the ramp to the last exit of the
+    full-scale current from 0.5 LSB of its operating-point value, the LSB
+    being that value over 255. iref_margin_v is the lowest VDD minus IREF pin
+    from 200 ns after the ramp to the end of the record."""
     time, values = measure.read_record(folder / "powerup.txt")
-    current = values[:, 0]
-    lsb = (32 if high_range else 8) * POWERUP_IREF / 256
-    if time[-1] < POWERUP_EDGE + POWERUP_TAIL:
-        raise ValueError(f"powerup.txt ends at {time[-1]:g} s, before {POWERUP_EDGE + POWERUP_TAIL:g} s")
-    held = float(np.mean(_window(time, current, POWERUP_EDGE - 100e-9, POWERUP_EDGE)))
-    final = float(np.mean(_window(time, current, time[-1] - 5e-9, time[-1])))
-    after = time >= POWERUP_EDGE
-    if np.all(np.abs(current[after] - final) <= 0.5 * lsb) and abs(held - final) <= 0.5 * lsb:
-        # the latches powered up holding code 128 already, and the edge moves nothing
-        settle = 0.0
-    else:
-        settle = measure.settling_time(time, current, POWERUP_EDGE, final, 0.5 * lsb, 5e-9)
-    print(f"powerup_held_lsb = {held / lsb:.6g}")
-    print(f"powerup_final_lsb = {final / lsb:.6g}")
-    print(f"powerup_settle_ns = {settle * 1e9:.6g}")
+    if values.shape[1] != 2:
+        raise ValueError("powerup.txt needs the differential current and the IREF margin")
+    point, finals = measure.read_record(folder / "powerup_final.txt")
+    if finals.shape != (1, 2):
+        raise ValueError("powerup_final.txt needs one operating point with both figures")
+    # ngspice writes its first point a hundredth of a step after 0, early in the ramp
+    if time[0] > 10e-9 or time[-1] < POWERUP_END * (1 - 1e-9):
+        raise ValueError(f"powerup.txt runs from {time[0]:g} to {time[-1]:g} s, not 0 to {POWERUP_END:g} s")
+
+    current, margin = values[:, 0], values[:, 1]
+    final = finals[0, 0]
+    ideal = (32 if high_range else 8) * POWERUP_IREF * 255 / 256
+    if not 0.75 * ideal < final < 1.25 * ideal:
+        raise ValueError(f"final current {final:g} A is not the full scale of the range, {ideal:g} A")
+    lsb = final / 255
+    settle = measure.settling_time(time, current, time[0], final, 0.5 * lsb, 0.5e-6) + time[0]
+    window = _window(time, margin, POWERUP_MARGIN_START, time[-1])
+    print(f"powerup_us = {settle * 1e6:.6g}")
+    print(f"powerup_end_lsb = {(current[-1] - final) / lsb:.6g}")
+    print(f"iref_margin_v = {float(np.min(window)):.6g}")
+    print(f"iref_final_margin_v = {finals[0, 1]:.6g}")
 
 
 def _high_range():
@@ -272,8 +353,12 @@ def _high_range():
 
 
 def dac(folder, high_range):
-    """Whole-circuit figures from the held codes and the sine, each code sampled
-    just before the falling edge that ends its period."""
+    """Whole-circuit figures of the coherent sine that follows the lead-in.
+
+    The static figures take each code just before the falling edge that ends
+    its period; the sine's single samples at codes 255 and 0 are the full
+    scale. The dynamic spur takes each code's average over its whole period,
+    from the falling edge that moves the switches to the next."""
     codes = np.array(stimulus.dac_codes())
     time, values = measure.read_record(folder / "dac.txt")
     if values.shape[1] != 2:
@@ -281,19 +366,33 @@ def dac(folder, high_range):
     instants = np.array([stimulus.sample_ns(index) for index in range(codes.size)]) * 1e-9
     if instants[-1] > time[-1]:
         raise ValueError(f"dac.txt ends at {time[-1]:g} s, before the last sample at {instants[-1]:g} s")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("dac.txt: time is not strictly increasing")
     positive, negative = (np.interp(instants, time, values[:, k]) for k in range(2))
 
+    # the record is the sine after its lead-in
+    record = slice(stimulus.LEAD_IN, codes.size)
+    sine, positive, negative = codes[record], positive[record], negative[record]
+    full, zero = (np.flatnonzero(sine == code) for code in (255, 0))
+    if full.size != 1 or zero.size != 1:
+        raise ValueError("the sine must hold exactly one sample at code 255 and one at code 0")
+
     lsb = 62.5e-6 / (8 if high_range else 32)
-    held_full = stimulus.HELD - 1
-    held_zero = 2 * stimulus.HELD - 1
-    total = positive[held_full] + negative[held_full]
+    total = positive[full[0]] + negative[full[0]]
     print(f"fullscale_error_pct = {abs(total - 255 * lsb) / (255 * lsb) * 100:.6g}")
-    for index, sign in ((held_full, 1), (held_zero, -1)):
+    for index, sign in ((full[0], 1), (zero[0], -1)):
         difference = positive[index] - negative[index]
         print(f"diff_fullscale_error_pct = {abs(difference - sign * 255 * lsb) / (255 * lsb) * 100:.6g}")
-    _, worst = measure.endpoint_error(positive - negative, codes)
+    _, worst = measure.endpoint_error(positive - negative, sine)
     print(f"error_lsb = {abs(worst.value):.6g}")
-    print(f"error_code = {int(codes[worst.index])}")
+    print(f"error_code = {int(sine[worst.index])}")
+
+    start = stimulus.period_ns(stimulus.LEAD_IN) * 1e-9
+    averages = measure.period_averages(time, values[:, 0] - values[:, 1], start, stimulus.PERIOD_NS * 1e-9, sine.size)
+    spur = measure.dynamic_spur(averages, sine, codes[stimulus.LEAD_IN - 1])
+    print(f"dynamic_spur_dbc = {spur.spur_dbc:.6g}")
+    print(f"dynamic_spur_bin = {spur.spur_bin}")
+    print(f"dynamic_delay_share = {spur.delay_share:.6g}")
 
 
 def cell_on(code):

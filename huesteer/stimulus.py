@@ -13,15 +13,23 @@ PERIOD_NS = 5.0
 EDGE_NS = 0.05
 LAUNCH_NS = 2.6
 RESET_PERIODS = 2
-SINE_SAMPLES = 32
+SINE_SAMPLES = 64
 SINE_CYCLES = 7
-HELD = 4
+LEAD_IN = 2
+
+
+def sine_codes():
+    """Coherent full-scale sine; bin 7 of 64 puts exactly one sample on code 255 and one on 0."""
+    return [round(127.5 + 127.5 * math.sin(2 * math.pi * SINE_CYCLES * n / SINE_SAMPLES)) for n in range(SINE_SAMPLES)]
 
 
 def dac_codes():
-    """Codes 255 and 0 held, then a coherent full-scale sine."""
-    sine = [round(127.5 + 127.5 * math.sin(2 * math.pi * SINE_CYCLES * n / SINE_SAMPLES)) for n in range(SINE_SAMPLES)]
-    return [255] * HELD + [0] * HELD + sine
+    """The sine's last samples as a lead-in, then the whole sine.
+
+    The lead-in gives the record's first period the code before it that the
+    periodic sine has, so the record is one period of a steady state."""
+    sine = sine_codes()
+    return sine[-LEAD_IN:] + sine
 
 
 def power_codes():
@@ -39,6 +47,12 @@ def sample_ns(index):
     moves the switches at the falling edge after it; it is sampled just before the
     falling edge one period later."""
     return launch_ns(index) - LAUNCH_NS + 2 * PERIOD_NS + 2.4
+
+
+def period_ns(index):
+    """Start of the period in which code index is on the output, the falling
+    clock edge that moves the switches to it."""
+    return launch_ns(index) - LAUNCH_NS + PERIOD_NS + PERIOD_NS / 2
 
 
 def pwl(levels):
@@ -125,7 +139,7 @@ def main():
     codes = dac_codes()
     stop = sample_ns(len(codes) - 1) + 0.2
     (ROOT / "benches" / "dac.sp").write_text(
-        deck("huesteer whole circuit at 200 MS/s, codes held and a coherent full-scale sine", codes, stop, dac_control))
+        deck("huesteer whole circuit at 200 MS/s, a coherent full-scale sine of 64 samples at bin 7", codes, stop, dac_control))
     codes = power_codes()
     stop = sample_ns(len(codes) - 1) + 0.2
     (ROOT / "benches" / "power.sp").write_text(

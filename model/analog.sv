@@ -32,8 +32,10 @@ module huesteer_analog #(
   real on_p[Cells], on_p_g[Cells], on_n[Cells], on_n_g[Cells];
   real leak_p[Cells], leak_p_g[Cells], leak_n[Cells], leak_n_g[Cells];
 
-  // switching instant after the latch opens, and settling time constant
-  real delay[Cells], tau[Cells];
+  // switching instant after the falling clock edge, settling time constant,
+  // and the charge that the gate swing couples into the output the cell moves
+  // to (taken out of the other), released with the same time constant
+  real delay[Cells], tau[Cells], charge[Cells];
 
   // units: the cell each drives, its share of that cell's current and its
   // relative error (a gradient, a bowl or a mismatch draw)
@@ -45,6 +47,7 @@ module huesteer_analog #(
   // steering state: share of each cell on IOUTP, moving from steer_from to
   // steer_to with time constant tau from steer_start
   real steer_from[Cells], steer_to[Cells], steer_start[Cells];
+  real kick_size[Cells];
   logic [19:0] held = '0;
   logic [19:0] moving = '0;
   int moving_cells[Cells];
@@ -68,7 +71,7 @@ module huesteer_analog #(
     if ($fscanf(file, "%d", value) != 1) $fatal(1, "model parameters: count missing or not numeric");
   endtask
 
-  // vdd load cap, then per cell: on_p on_p_g on_n on_n_g leak_p leak_p_g leak_n leak_n_g delay tau,
+  // vdd load cap, then per cell: on_p on_p_g on_n on_n_g leak_p leak_p_g leak_n leak_n_g delay tau charge,
   // then the unit count and per unit: cell share error
   task load_parameters(input string path);
     int file;
@@ -89,6 +92,7 @@ module huesteer_analog #(
       read_real(file, leak_n_g[k]);
       read_real(file, delay[k]);
       read_real(file, tau[k]);
+      read_real(file, charge[k]);
       if (tau[k] <= 0.0 || delay[k] < 0.0) $fatal(1, "model parameters: cell %0d timing out of range", k);
     end
     read_int(file, units);
@@ -125,6 +129,7 @@ module huesteer_analog #(
       leak_n_g[k] = 0.0;
       delay[k] = 50e-12;
       tau[k] = 40e-12;
+      charge[k] = 0.0;
       scale[k] = 1.0;
     end
     settle_now();
@@ -134,6 +139,26 @@ module huesteer_analog #(
   function real steer(input int k, input real now);
     if (now <= steer_start[k]) return steer_from[k];
     return steer_to[k] + (steer_from[k] - steer_to[k]) * $exp(-(now - steer_start[k]) * 1e-12 / tau[k]);
+  endfunction
+
+  // mean share of cell k on IOUTP from t1 to t2 in ps, exact for the exponential
+  function real steer_mean(input int k, input real t1, t2);
+    real begin_move, decay;
+    if (t2 <= steer_start[k]) return steer_from[k];
+    begin_move = t1 > steer_start[k] ? t1 : steer_start[k];
+    decay = tau[k] * 1e12 * ($exp(-(begin_move - steer_start[k]) * 1e-12 / tau[k])
+                             - $exp(-(t2 - steer_start[k]) * 1e-12 / tau[k]));
+    return (steer_from[k] * (begin_move - t1) + steer_to[k] * (t2 - begin_move)
+            + (steer_from[k] - steer_to[k]) * decay) / (t2 - t1);
+  endfunction
+
+  // mean feedthrough current of cell k into IOUTP from t1 to t2 in ps
+  function real kick_mean(input int k, input real t1, t2);
+    real begin_move;
+    if (t2 <= steer_start[k]) return 0.0;
+    begin_move = t1 > steer_start[k] ? t1 : steer_start[k];
+    return kick_size[k] * charge[k] * ($exp(-(begin_move - steer_start[k]) * 1e-12 / tau[k])
+                                       - $exp(-(t2 - steer_start[k]) * 1e-12 / tau[k])) / ((t2 - t1) * 1e-12);
   endfunction
 
   // output equations: the cells sink a + g (v - vdd) in total, the load
@@ -168,6 +193,21 @@ module huesteer_analog #(
     g_n = fixed_g_n;
     for (int m = 0; m < moving_count; m++)
       add_cell(moving_cells[m], steer(moving_cells[m], now), a_p, g_p, a_n, g_n);
+  endtask
+
+  // the same, averaged over a span, so that every span carries the cells' exact charge
+  task span_sums(input real t1, t2, output real a_p, g_p, a_n, g_n);
+    real kick;
+    a_p = fixed_a_p;
+    g_p = fixed_g_p;
+    a_n = fixed_a_n;
+    g_n = fixed_g_n;
+    for (int m = 0; m < moving_count; m++) begin
+      add_cell(moving_cells[m], steer_mean(moving_cells[m], t1, t2), a_p, g_p, a_n, g_n);
+      kick = scale[moving_cells[m]] * kick_mean(moving_cells[m], t1, t2);
+      a_p += kick;
+      a_n -= kick;
+    end
   endtask
 
   function real settled(input real a, g);
@@ -217,10 +257,11 @@ module huesteer_analog #(
     bit rested;
     span = (now - last) * 1e-12;
     if (span <= 0.0) return;
-    sums(now, a_p, g_p, a_n, g_n);
+    span_sums(last, now, a_p, g_p, a_n, g_n);
     relax(vp, area_p, a_p, g_p, span);
     relax(vn, area_n, a_n, g_n, span);
     last = now;
+    sums(now, a_p, g_p, a_n, g_n);
 
     // a cell comes to rest Tail time constants after it starts
     rested = 1'b0;
@@ -276,6 +317,7 @@ module huesteer_analog #(
             steer_from[k] = steer(k, $realtime);
             steer_to[k] = lines[k];
             steer_start[k] = $realtime + delay[k] * 1e12;
+            kick_size[k] = steer_to[k] - steer_from[k];
             moving[k] = 1'b1;
           end
         held = lines;

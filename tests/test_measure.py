@@ -263,6 +263,95 @@ def test_endpoint_needs_both_ends():
         measure.endpoint_error(codes * 1e-3, codes)
 
 
+
+# dynamic spur of period averages
+
+def dynamic_codes(count=64, cycles=7):
+    codes = np.round(127.5 + 127.5 * np.sin(2 * np.pi * cycles * np.arange(count) / count))
+    return codes, float(codes[-1])
+
+
+def harmonics(codes, planted, lsb=2e-6):
+    phase = 2 * np.pi * 7 * np.arange(codes.size) / codes.size
+    averages = 3e-4 + lsb * codes
+    for order, dbc in planted:
+        averages = averages + 127.5 * lsb * 10 ** (dbc / 20) * np.cos(order * phase + 0.4)
+    return averages
+
+
+def test_dynamic_spur_reads_a_planted_second_harmonic():
+    codes, previous = dynamic_codes()
+    result = measure.dynamic_spur(harmonics(codes, [(2, -45.0)]), codes, previous)
+    assert result.spur_dbc == pytest.approx(-45.0, abs=0.5)
+    assert (result.fundamental_bin, result.spur_bin) == (7, 14)
+    assert result.gain == pytest.approx(2e-6, rel=1e-3)
+
+
+@pytest.mark.parametrize("planted, worst", [
+    (((2, -52.0), (3, -48.0)), (-48.0, 21)),
+    (((2, -48.0), (3, -52.0)), (-48.0, 14)),
+])
+def test_dynamic_spur_picks_the_larger_harmonic(planted, worst):
+    codes, previous = dynamic_codes()
+    result = measure.dynamic_spur(harmonics(codes, planted), codes, previous)
+    assert result.spur_dbc == pytest.approx(worst[0], abs=0.5)
+    assert result.spur_bin == worst[1]
+
+
+def test_dynamic_spur_of_a_delayed_code_sequence():
+    # the codes as a waveform of 10 ps ramps centred 0.5 ns after each period
+    # starts: every average is 0.9 of its code and 0.1 of the one before
+    codes, previous = dynamic_codes()
+    period, lsb = 5e-9, 2e-6
+    levels = np.concatenate(([previous], codes))
+    instants, values = [0.0], [levels[0]]
+    for k in range(1, levels.size):
+        instants += [k * period + 0.495e-9, k * period + 0.505e-9]
+        values += [levels[k - 1], levels[k]]
+    instants.append((levels.size + 1) * period)
+    values.append(levels[-1])
+    time = np.union1d(np.arange(0, instants[-1], 0.1e-9), instants)
+    record = lsb * np.interp(time, instants, values)
+
+    averages = measure.period_averages(time, record, period, period, codes.size)
+    assert np.allclose(averages / lsb, 0.9 * codes + 0.1 * np.concatenate(([previous], codes[:-1])), atol=1e-9)
+    result = measure.dynamic_spur(averages, codes, previous)
+    assert result.spur_dbc < -100
+    assert result.delay_share == pytest.approx(0.1, abs=1e-9)
+
+
+def test_dynamic_spur_refuses_short_or_incoherent_records():
+    codes, previous = dynamic_codes(count=8, cycles=1)
+    with pytest.raises(ValueError, match="at least"):
+        measure.dynamic_spur(codes * 1e-6, codes, previous)
+
+    # 7.5 cycles in 64 samples
+    n = np.arange(64)
+    codes = np.round(127.5 + 127.5 * np.sin(2 * np.pi * 7.5 * n / 64))
+    with pytest.raises(ValueError, match="not coherent"):
+        measure.dynamic_spur(codes * 1e-6, codes, codes[-1])
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda averages, codes: (averages[:-1], codes), "expected"),
+    (lambda averages, codes: (np.where(np.arange(64) == 9, np.nan, averages), codes), "not finite"),
+    (lambda averages, codes: (averages, codes + 0.5), "whole numbers"),
+    (lambda averages, codes: (averages, np.full(64, 128.0)), "no tone"),
+])
+def test_dynamic_spur_refuses_broken_inputs(damage, message):
+    codes, previous = dynamic_codes()
+    averages, codes = damage(harmonics(codes, [(3, -60.0)]), codes)
+    with pytest.raises(ValueError, match=message):
+        measure.dynamic_spur(averages, codes, previous)
+
+
+def test_period_averages_need_the_whole_record():
+    time = np.linspace(0, 20e-9, 201)
+    assert measure.period_averages(time, time, 0, 5e-9, 4) == pytest.approx([2.5e-9, 7.5e-9, 12.5e-9, 17.5e-9])
+    with pytest.raises(ValueError, match="record"):
+        measure.period_averages(time, time, 1e-9, 5e-9, 4)
+
+
 # records
 
 def test_read_record():

@@ -22,25 +22,125 @@ def ideal_cells(conductance=0.0):
             for w in WEIGHTS]
 
 
-# timing of a cell's step
+# timing from the latch-driven core
 
-@pytest.mark.parametrize("delay, tau", [(60e-12, 30e-12), (20e-12, 80e-12)])
-def test_step_timing_first_order(delay, tau):
-    time = np.arange(0, 3e-9, 0.5e-12)
-    share = np.where(time > 1e-9 + delay, 1 - np.exp(-(time - 1e-9 - delay) / tau), 0.0)
-    found = model_bench.step_timing(time, share, 1e-9)
-    assert found[0] == pytest.approx(delay, abs=1.5e-12)
-    assert found[1] == pytest.approx(tau, rel=0.03)
+CURRENTS = np.array(WEIGHTS) * LSB
+TRUE_TIMING = {"msb": (310e-12, 35e-12, -40e-12), "isb": (280e-12, 25e-12, -90e-12), "bin": (260e-12, 20e-12, -120e-12)}
+TRUE_RC = 105e-12
 
 
-def test_step_timing_keeps_net_charge_of_a_spike():
-    time = np.arange(0, 3e-9, 0.5e-12)
-    share = np.where(time > 1.06e-9, 1 - np.exp(-(time - 1.06e-9) / 30e-12), 0.0)
-    # a spike of -0.5 over 20 ps moves the centre of area by 10 ps later
-    spike = np.where((time >= 1e-9) & (time < 1.02e-9), -0.5, 0.0)
-    plain = sum(model_bench.step_timing(time, share, 1e-9))
-    spiked = sum(model_bench.step_timing(time, share + spike, 1e-9))
-    assert spiked - plain == pytest.approx(10e-12, abs=0.6e-12)
+def core_record(path, codes, timing=TRUE_TIMING, rc=TRUE_RC, vdd=1.2, columns=None):
+    """A core record as the bench writes it, from the model's own step response."""
+    time = np.arange(0, model_bench.sequence_stop(codes), 2e-12)
+    phase = np.mod(time, model_bench.PERIOD)
+    clock = np.interp(phase, [0, 50e-12, 2.5e-9, 2.55e-9, 5e-9], [0, vdd, vdd, 0, 0])
+    edges = 2.525e-9 + model_bench.PERIOD * np.arange(len(codes))
+
+    def level(code):
+        on = np.array(model_bench.cell_on(code))
+        return -model_bench.LOAD * (CURRENTS[on].sum() - CURRENTS[~on].sum())
+
+    difference = np.full(time.size, level(codes[0]))
+    gates = np.zeros((time.size, 2 * model_bench.CELLS))
+    for k in range(model_bench.CELLS):
+        gates[:, 2 * k + 1] = vdd if not model_bench.cell_on(codes[0])[k] else 0.0
+        gates[:, 2 * k] = vdd - gates[:, 2 * k + 1]
+    for index in range(1, len(codes)):
+        before, after = model_bench.cell_on(codes[index - 1]), model_bench.cell_on(codes[index])
+        for group, cells in model_bench.GROUPS.items():
+            delay, tau, charge = timing[group]
+            moved = [k for k in cells if before[k] != after[k]]
+            change = sum(-2 * model_bench.LOAD * CURRENTS[k] * (1 if after[k] else -1) for k in moved)
+            difference += change * model_bench.step_response(time - edges[index], rc, delay, tau, charge)
+            for k in moved:
+                ramp = np.clip((time - edges[index] - delay + 20e-12) / 40e-12, 0, 1)
+                gp = vdd * (ramp if after[k] else 1 - ramp)
+                later = time >= edges[index]
+                gates[later, 2 * k], gates[later, 2 * k + 1] = gp[later], vdd - gp[later]
+    loads = [0.5e-3 - difference / (2 * model_bench.LOAD), 0.5e-3 + difference / (2 * model_bench.LOAD)]
+    senses = np.tile(CURRENTS, (time.size, 1))
+    vectors = np.column_stack([clock, *loads, gates, senses])
+    if columns is not None:
+        vectors = vectors[:, :columns]
+    write_record(path, time, vectors.T)
+    return time, difference, edges
+
+
+def test_step_response_area():
+    time = np.arange(0, 5e-9, 0.1e-12)
+    response = model_bench.step_response(time, 100e-12, 300e-12, 30e-12, -50e-12)
+    # the area short of a unit step is delay + tau + rc - charge
+    assert np.trapezoid(1 - response, time) == pytest.approx(480e-12, rel=1e-4)
+    assert model_bench.step_response(np.array([4e-9]), 100e-12, 300e-12, 100e-12, 0)[0] == pytest.approx(1)
+
+
+def test_fit_reads_back_known_timing(tmp_path):
+    codes = model_bench.CALIBRATION
+    core_record(tmp_path / "core.txt", codes)
+    record = model_bench.read_core(tmp_path / "core.txt", 1.2, codes)
+    rc, timings, crossings, delays, taus, charges = model_bench.fit_core(record, CURRENTS)
+    assert rc == pytest.approx(TRUE_RC, rel=0.01)
+    for group, (delay, tau, charge) in TRUE_TIMING.items():
+        assert timings[group].delay == pytest.approx(delay, abs=1e-12)
+        assert timings[group].tau == pytest.approx(tau, rel=0.03)
+        assert timings[group].charge == pytest.approx(charge, abs=2e-12)
+        cells = list(model_bench.GROUPS[group])
+        assert crossings[cells] == pytest.approx(delay, abs=1e-12)
+        assert delays[cells] == pytest.approx(delay, abs=1e-12)
+        assert charges[cells] == pytest.approx(charge * CURRENTS[cells], rel=0.05)
+
+
+def test_dynamic_error_on_records(tmp_path):
+    core_record(tmp_path / "core.txt", model_bench.SEQUENCE)
+    record = model_bench.read_core(tmp_path / "core.txt", 1.2)
+    transistors = record.averages()
+    assert transistors.size == len(model_bench.SEQUENCE)
+
+    # the full-scale step out of 0: settled level less each group's area short of the step
+    step = len(model_bench.CALIBRATION)
+    assert model_bench.SEQUENCE[step - 1:step + 1] == [0, 255]
+    expected = model_bench.LOAD * CURRENTS.sum()
+    for group, (delay, tau, charge) in TRUE_TIMING.items():
+        change = -2 * model_bench.LOAD * CURRENTS[list(model_bench.GROUPS[group])].sum()
+        expected -= change * (charge - delay - model_bench.MODEL_LEAD - tau - TRUE_RC) / model_bench.PERIOD
+    assert -transistors[step] == pytest.approx(expected, rel=1e-4)
+
+    lsb = 2 * model_bench.LOAD * LSB
+    model = transistors.copy()
+    model[3] += 5 * lsb
+    model[step + 1] -= 0.3 * lsb
+    # the calibration codes are not judged
+    assert model_bench.dynamic_error(model, transistors, lsb) == pytest.approx(0.3, rel=1e-9)
+    with pytest.raises(ValueError, match="differ"):
+        model_bench.dynamic_error(model[:-1], transistors, lsb)
+    model[-1] = np.nan
+    with pytest.raises(ValueError, match="unknown"):
+        model_bench.dynamic_error(model, transistors, lsb)
+
+
+def test_broken_core_records_refused(tmp_path):
+    codes = model_bench.CALIBRATION
+    core_record(tmp_path / "short.txt", codes[:-1])
+    with pytest.raises(ValueError, match="before the last code"):
+        model_bench.read_core(tmp_path / "short.txt", 1.2, codes)
+    core_record(tmp_path / "narrow.txt", codes, columns=40)
+    with pytest.raises(ValueError, match="vectors"):
+        model_bench.read_core(tmp_path / "narrow.txt", 1.2, codes)
+    # a record in which nothing moves
+    core_record(tmp_path / "still.txt", [0] * len(codes))
+    record = model_bench.read_core(tmp_path / "still.txt", 1.2, codes)
+    with pytest.raises(ValueError, match="did not move"):
+        model_bench.fit_core(record, CURRENTS)
+    # a sense source on the wrong net
+    core_record(tmp_path / "core.txt", codes)
+    record = model_bench.read_core(tmp_path / "core.txt", 1.2, codes)
+    record.senses[:, 4] = 0.0
+    with pytest.raises(ValueError, match="cell 4"):
+        model_bench.fit_core(record, CURRENTS)
+    text = (tmp_path / "core.txt").read_text()
+    (tmp_path / "core.txt").write_text(text[:-20])
+    with pytest.raises(ValueError, match="truncated"):
+        model_bench.read_core(tmp_path / "core.txt", 1.2, codes)
 
 
 # sweeps
@@ -91,6 +191,25 @@ def test_switch_sizes_read_from_the_core(tmp_path):
         model_bench.switch_sizes(core)
 
 
+def test_core_lines_keep_instance_parameters(tmp_path):
+    lines = model_bench.core_lines()
+    assert sum(line.startswith("Vsense") for line in lines) == model_bench.CELLS
+    core = tmp_path / "core.spice"
+    body = [f"xlatch{k} line{k} clkl clklb gp{k} gn{k} vdd vss latch wn=4u wp=16u nf=8\n"
+            f"xswitch{k} ioutp ioutn gp{k} gn{k} cell{k} vss switch w=24u ng=12" for k in range(model_bench.CELLS)]
+    core.write_text(".subckt core ioutp ioutn vdd vss\n* cells\n" + "\n".join(body) + "\n.ends core\n")
+    lines = model_bench.core_lines(core)
+    assert "xlatch3 line3 clkl clklb gp3 gn3 vdd 0 latch wn=4u wp=16u nf=8" in lines
+    assert "xswitch3 railp railn gp3 gn3 tail3 0 switch w=24u ng=12" in lines
+    assert "Vsense3 tail3 cell3 0" in lines
+    core.write_text(core.read_text().replace("gn5 cell5", "gn5 cell6"))
+    with pytest.raises(ValueError, match="xswitch5"):
+        model_bench.core_lines(core)
+    core.write_text(core.read_text().replace("nf=8\n", "\n+ nf=8\n", 1))
+    with pytest.raises(ValueError, match="continued"):
+        model_bench.core_lines(core)
+
+
 # the model in Icarus
 
 @pytest.fixture(scope="module")
@@ -130,6 +249,27 @@ def test_model_rejects_garbled_parameters(model):
         model.sweep(text.replace("\n", "\nword\n", 3))
     with pytest.raises(RuntimeError, match="exited"):
         model.sweep(text.rsplit("\n", 3)[0] + "\n")
+
+
+@needs_icarus
+def test_model_sequence_carries_the_fitted_area(model):
+    """A step's period average in the model is the one the fit assumes."""
+    rho, rc = -80e-12, 100e-12
+    cells = ideal_cells()
+    for k, cell in enumerate(cells):
+        cell.delay, cell.tau, cell.charge = 250e-12, 40e-12, rho * WEIGHTS[k] * LSB
+    units = model_bench.plan_units(floorplan.placement())
+    text = model_bench.parameter_text(1.2, rc / model_bench.LOAD, cells, units)
+    # the first period holds the way out of the decoder's reset
+    averages = model.codes(text, [0, 0, 255, 0, 255, 128])
+    full = model_bench.LOAD * 255 * LSB
+    # its periods start 1 ps ahead of the edge
+    short = (rho - 251e-12 - 40e-12 - rc) / model_bench.PERIOD
+    assert averages[1] == pytest.approx(full, rel=1e-9)
+    assert averages[2] == pytest.approx(-full - 2 * full * short, rel=1e-6)
+    assert averages[3] == pytest.approx(full + 2 * full * short, rel=1e-6)
+    with pytest.raises(RuntimeError, match="exited"):
+        model.codes(text, [])
 
 
 @needs_icarus

@@ -88,22 +88,25 @@ def test_transfer_needs_both_sweeps(tmp_path):
         posts.transfer(tmp_path, VDD)
 
 
-def settling_record(folder, tau, delay, dip):
-    """Clock falling at 12.5 and 27.5 ns; the output steps by 255 LSB after each
-    edge with a delay and a time constant; one common node dips after each edge."""
-    time = np.arange(0, 40e-9, 5e-12)
+def settling_record(folder, tau, delay, dip, kick=0.0, rise=0.0, shift=0.0, back=True):
+    """Clock falling at 2.5 ns in every 5 ns period. The output steps by 255
+    LSB after the edges at 12.5 and 27.5 ns (plus shift) with a delay and a
+    time constant, first moving the wrong way by kick of the step. One common
+    node dips after each edge and then rises by rise."""
+    time = np.arange(0, 40e-9 + shift, 5e-12)
     phase = np.mod(time, 5e-9)
     clock = np.where(phase < 2.5e-9, VDD, 0.0)
     step = 255 * 0.78e-3
     output = np.zeros_like(time)
     common = np.full_like(time, 0.6)
-    for edge, start, stop in ((12.5e-9, 0.0, step), (27.5e-9, step, 0.0)):
+    moves = ((12.5e-9 + shift, 0.0, step), (27.5e-9 + shift, step, 0.0 if back else step))
+    for edge, start, stop in moves:
         after = time >= edge + delay
         output[after] = stop + (start - stop) * np.exp(-(time[after] - edge - delay) / tau)
+        output -= kick * (stop - start) * np.clip(1 - np.abs(time - edge - 150e-12) / 100e-12, 0, None)
         window = (time >= edge) & (time < edge + 1e-9)
         common[window] -= dip * np.sin(np.pi * (time[window] - edge) / 1e-9)
-    before = time < 12.5e-9 + delay
-    output[before] = 0.0
+        common += rise * np.clip(1 - np.abs(time - edge - 1.5e-9) / 0.2e-9, 0, None)
     write(folder / "settling.txt", time, [output, clock, common, np.full_like(time, 0.7)])
 
 
@@ -117,6 +120,30 @@ def test_settling_from_the_falling_edge_and_the_common_node_dip(tmp_path, capsys
     assert figures["settle_ns"] == pytest.approx([expected, expected], abs=0.01)
     assert figures["cm_dip_mv"] == [pytest.approx(20.0, abs=0.1)]
     assert figures["cm_lowest_v"] == [pytest.approx(0.58, abs=1e-4)]
+    assert figures["cm_rise_mv"] == [pytest.approx(0.0, abs=1e-6)]
+    assert figures["feedthrough_pct"] == [pytest.approx(0.0, abs=1e-6)]
+
+
+def test_settling_reads_the_wrong_way_peak_and_the_common_node_rise(tmp_path, capsys):
+    settling_record(tmp_path, 100e-12, 300e-12, 0.02, kick=0.3, rise=0.05)
+    posts.settling(tmp_path, VDD)
+    figures = printed(capsys)
+    assert figures["feedthrough_pct"] == [pytest.approx(30.0, abs=0.01)]
+    assert figures["cm_rise_mv"] == [pytest.approx(50.0, abs=0.01)]
+    assert figures["cm_dip_mv"] == [pytest.approx(20.0, abs=0.1)]
+
+
+def test_settling_finds_its_steps_in_the_record(tmp_path, capsys):
+    # the same steps one period later
+    tau, delay = 100e-12, 300e-12
+    settling_record(tmp_path, tau, delay, 0.02, kick=0.1, shift=5e-9)
+    posts.settling(tmp_path, VDD)
+    figures = printed(capsys)
+    assert figures["edge_up_ns"] == [pytest.approx(17.5, abs=5e-3)]
+    assert figures["edge_down_ns"] == [pytest.approx(32.5, abs=5e-3)]
+    expected = (delay + tau * math.log(510)) * 1e9
+    assert figures["settle_ns"] == pytest.approx([expected, expected], abs=0.01)
+    assert figures["feedthrough_pct"] == [pytest.approx(10.0, abs=0.01)]
 
 
 def test_settling_that_never_ends_fails(tmp_path):
@@ -125,16 +152,31 @@ def test_settling_that_never_ends_fails(tmp_path):
         posts.settling(tmp_path, VDD)
 
 
-def dac_record(folder, gain_positive=1.0, offset_lsb=0.0):
+def test_settling_without_a_step_back_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    settling_record(tmp_path, 100e-12, 300e-12, 0.02, back=False)
+    with pytest.raises(ValueError, match="no full-scale step out and back"):
+        posts.settling(tmp_path, VDD)
+    assert posts.main(["settling", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def dac_record(folder, gain_positive=1.0, offset_lsb=0.0, third_dbc=None):
+    # each code ramps in from 0.3 to 0.4 ns after the falling edge that starts its period
+    # on a grid of whole tenths of a nanosecond, so that every step is the same ramp
     codes = stimulus.dac_codes()
-    time = np.arange(0, stimulus.sample_ns(len(codes) - 1) * 1e-9 + 1e-9, 0.1e-9)
+    points = np.arange(round(stimulus.sample_ns(len(codes) - 1) * 10) + 10)
+    time = points * 0.1e-9
     positive = np.zeros_like(time)
     negative = np.zeros_like(time)
     for index, code in enumerate(codes):
-        start = stimulus.sample_ns(index) * 1e-9 - 4.5e-9
-        inside = time >= start
-        positive[inside] = gain_positive * code * LSB
-        negative[inside] = (255 - code + offset_lsb) * LSB
+        level = float(code)
+        if third_dbc is not None:
+            phase = 2 * np.pi * stimulus.SINE_CYCLES * (index - stimulus.LEAD_IN) / stimulus.SINE_SAMPLES
+            level += 127.5 * 10 ** (third_dbc / 20) * math.cos(3 * phase)
+        inside = points >= round((stimulus.sample_ns(index) - 4.5) * 10)
+        positive[inside] = gain_positive * level * LSB
+        negative[inside] = (255 - level + offset_lsb) * LSB
     write(folder / "dac.txt", time, [positive, negative])
 
 
@@ -145,6 +187,9 @@ def test_dac_figures_of_an_ideal_circuit(tmp_path, capsys):
     assert figures["fullscale_error_pct"] == [pytest.approx(0.0, abs=1e-6)]
     assert figures["diff_fullscale_error_pct"] == [pytest.approx(0.0, abs=1e-6)] * 2
     assert figures["error_lsb"] == [pytest.approx(0.0, abs=1e-6)]
+    # a pure delay is no spur
+    assert figures["dynamic_spur_dbc"][0] < -100
+    assert figures["dynamic_delay_share"] == [pytest.approx(0.07, abs=1e-3)]
 
 
 def test_dac_sees_a_gain_error_on_one_output(tmp_path, capsys):
@@ -158,11 +203,36 @@ def test_dac_sees_a_gain_error_on_one_output(tmp_path, capsys):
     assert figures["diff_fullscale_error_pct"] == [pytest.approx(4.0, abs=1e-4), pytest.approx(0.0, abs=1e-4)]
 
 
+def test_dac_reads_a_third_harmonic_of_the_period_averages(tmp_path, capsys):
+    # The ramp 0.3 to 0.4 ns into each period leaves 0.07 of every level in
+    # the next period's average, which shapes the harmonic and the tone alike.
+    dac_record(tmp_path, third_dbc=-62.0)
+    posts.dac(tmp_path, False)
+    figures = printed(capsys)
+
+    def shaping(bin_):
+        return abs(0.93 + 0.07 * np.exp(-2j * np.pi * bin_ / stimulus.SINE_SAMPLES))
+    expected = -62.0 + 20 * math.log10(shaping(21) / shaping(7))
+    assert figures["dynamic_spur_dbc"] == [pytest.approx(expected, abs=0.1)]
+    assert figures["dynamic_spur_bin"] == [21]
+
+
 def test_dac_record_cut_short_fails(tmp_path):
     dac_record(tmp_path)
     lines = (tmp_path / "dac.txt").read_text().splitlines()
     (tmp_path / "dac.txt").write_text("\n".join(lines[: len(lines) // 2]) + "\n")
     with pytest.raises(ValueError, match="before the last sample"):
+        posts.dac(tmp_path, True)
+
+
+def test_dac_without_a_whole_record_fails(tmp_path):
+    with pytest.raises(OSError):
+        posts.dac(tmp_path, True)
+    dac_record(tmp_path)
+    lines = (tmp_path / "dac.txt").read_text().splitlines()
+    lines[700] = lines[700].replace("e", "x", 1)
+    (tmp_path / "dac.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="not numeric"):
         posts.dac(tmp_path, True)
 
 
@@ -315,93 +385,129 @@ def test_recovery_without_its_inputs_fails(tmp_path, capsys, damage, error):
 
 
 GLITCH_LSB = 50 * LSB
-GLITCH_CODES = ((0.0, 127), (7.5e-9, 128), (12.5e-9, 127), (17.5e-9, 63), (22.5e-9, 64), (27.5e-9, 63))
-GLITCH_EDGES = {"up128": 7.525e-9, "down127": 12.525e-9, "up64": 22.525e-9, "down63": 27.525e-9}
+GLITCH_CODES = (127, 128, 127, 63, 64, 63, 0, 16, 32)
+GLITCH_NAMES = ("up128", "down127", "up64", "down63", "up16", "up32")
 
 
-def glitch_record(folder, areas=None, delay=0.3e-9, tau=0.0, end=32.6e-9, moved=None):
-    """Clock as in the deck, falling from 2.5 to 2.55 ns in every period. Each
-    code change takes effect delay after the falling edge's midpoint as a
-    20 ps ramp of the output and of both msb switches, centred on that instant,
-    or through a pole tau when given. A triangle of the given area (pV s),
-    0.4 ns wide, follows each measured transition's ramp by 0.1 ns."""
+def glitch_record(folder, areas=None, delay=0.3e-9, tau=0.0, end=47.6e-9, moved=None, late=None, lead=0):
+    """Clock as in the deck, falling from 2.5 to 2.55 ns in every period, and
+    the code vector changing 2 ns ahead of the edge that takes it over. The
+    codes start after lead periods of code 127. Each code change takes effect
+    delay after the falling edge's midpoint as a 20 ps ramp of the output and
+    of every turning cell's gate lines, centred on that instant, or through a
+    pole tau when given. late delays one cell's gate lines (cell, seconds). A
+    triangle of the given area (pV s), 0.4 ns wide, follows each measured
+    transition's ramp by 0.1 ns."""
     areas = areas or {}
-    time = np.arange(0, end, 1e-12)
+    codes = (127,) * lead + GLITCH_CODES
+    time = np.arange(0, end + lead * 5e-9, 2e-12)
     phase = np.mod(time, 5e-9)
     clock = VDD * np.interp(phase, [0, 50e-12, 2.5e-9, 2.55e-9, 5e-9], [0, 1, 1, 0, 0])
+    code = np.full_like(time, float(codes[0]))
+    output = np.full_like(time, GLITCH_LSB * (255 - 2 * codes[0]))
+    gates = np.array([np.full_like(time, VDD if on else -VDD) for on in posts.cell_on(codes[0])])
 
-    output = np.zeros_like(time)
-    switches = [np.full_like(time, 1e-9), np.full_like(time, 1e-9)]
-    previous = None
-    for start, code in GLITCH_CODES:
-        if moved is not None and start == 22.5e-9:
-            code = 63 + moved
-        level = GLITCH_LSB * (255 - 2 * code)
-        on = [16 * LSB * (code >= 128), 16 * LSB * (code >= 64)]
-        if previous is None:
-            output[:] = level
-            for column, current in zip(switches, on):
-                column[:] = current + 1e-9
-        else:
-            instant = start + 0.025e-9 + delay
-            ramp = np.clip((time - instant + 10e-12) / 20e-12, 0, 1)
-            if tau:
-                ramp = np.where(time >= instant, 1 - np.exp(-(time - instant) / tau), 0)
-            output += (level - previous[0]) * ramp
-            for column, current, old in zip(switches, on, previous[1]):
-                column += (current - old) * np.clip((time - instant + 10e-12) / 20e-12, 0, 1)
-        previous = (level, on)
+    edges = {}
+    for index in range(1, len(codes)):
+        edge = 2.5e-9 + 5e-9 * index
+        new, old = codes[index], codes[index - 1]
+        if moved is not None and (old, new) == (63, 64):
+            new = 63 + moved
+        if new == old:
+            continue
+        code += (new - old) * (time >= edge - 2e-9)
+        instant = edge + 0.025e-9 + delay
+        ramp = np.clip((time - instant + 10e-12) / 20e-12, 0, 1)
+        if tau:
+            ramp = np.where(time >= instant, 1 - np.exp(-(time - instant) / tau), 0)
+        output -= 2 * GLITCH_LSB * (new - old) * ramp
+        for cell, (was, now) in enumerate(zip(posts.cell_on(old), posts.cell_on(new))):
+            shift = late[1] if late and late[0] == cell else 0.0
+            gates[cell] += 2 * VDD * (int(now) - int(was)) * np.clip((time - instant - shift + 10e-12) / 20e-12, 0, 1)
+        edges[f"{'up' if new > old else 'down'}{new}"] = edge + 0.025e-9
 
     for name, area in areas.items():
-        apex = GLITCH_EDGES[name] + delay + 0.3e-9
+        apex = edges[name] + delay + 0.3e-9
         height = 2 * area * 1e-12 / 0.4e-9
         output += height * np.clip(1 - np.abs(time - apex) / 0.2e-9, 0, None)
-    write(folder / "glitch.txt", time, [output, clock, switches[0], switches[1]])
+    # gate lines swing between 0 and VDD, gp rising as its cell turns on
+    write(folder / "glitch.txt", time, [output, clock, code] + list((VDD + gates) / 2) + list((VDD - gates) / 2))
+
+
+# a carry of 16 codes is judged against the ideal step through the load's pole,
+# so a bare 20 ps ramp of such a step reads the pole's area with its sign turned
+MAJOR_NAMES = GLITCH_NAMES[:4]
+CARRY_NAMES = GLITCH_NAMES[4:]
+LOAD_LAG = 2 * GLITCH_LSB * posts.LOAD_TAU * 1e12
 
 
 def test_glitch_of_a_clean_step_is_zero(tmp_path, capsys):
     glitch_record(tmp_path)
     posts.glitch(tmp_path, VDD)
     figures = printed(capsys)
-    for name in ("glitch_pvs", "glitch_up128_pvs", "glitch_down127_pvs", "glitch_up64_pvs", "glitch_down63_pvs"):
+    for name in ("glitch_pvs",) + tuple(f"glitch_{name}_pvs" for name in MAJOR_NAMES):
         assert figures[name] == [pytest.approx(0.0, abs=1e-4)], name
-    # the 20 ps ramp is half a code step off the ideal step at its ends
-    assert figures["glitch_peak_mv"] == [pytest.approx(GLITCH_LSB * 1e3, rel=0.1)]
+    for name in CARRY_NAMES:
+        assert figures[f"carry_{name}_pvs"] == [pytest.approx(-16 * LOAD_LAG, rel=1e-3)], name
+    assert figures["carry_pvs"] == [pytest.approx(16 * LOAD_LAG, rel=1e-3)]
+    # the 20 ps ramp of a 16-code step is 8 code steps off the ideal step at its ends
+    assert figures["glitch_peak_mv"] == [pytest.approx(16 * GLITCH_LSB * 1e3, rel=0.1)]
+    assert figures["skew_ps"] == [pytest.approx(0.0, abs=0.01)]
     assert figures["lsb_mv"] == [pytest.approx(GLITCH_LSB * 1e3, rel=1e-6)]
     assert figures["diff_lsb_mv"] == [pytest.approx(2 * GLITCH_LSB * 1e3, rel=1e-6)]
 
 
 @pytest.mark.parametrize("areas, worst", [
     ({"up128": 0.3, "down127": -0.9, "up64": 0.2, "down63": 0.1}, 0.9),
-    ({"up128": 0.1, "down127": 0.2, "up64": -0.3, "down63": 0.6}, 0.6),
-    ({"up128": -0.8, "down127": 0.4, "up64": 0.5, "down63": -0.45}, 0.8),
+    ({"up128": 0.1, "down127": 0.2, "up64": -0.3, "down63": 0.6, "up16": 0.5}, 0.6),
+    ({"up128": -0.8, "down127": 0.4, "up64": 0.5, "down63": -0.45, "up32": -0.95}, 0.8),
 ])
 def test_glitch_areas_keep_their_sign_and_the_worst_is_picked(tmp_path, capsys, areas, worst):
     glitch_record(tmp_path, areas)
     posts.glitch(tmp_path, VDD)
     figures = printed(capsys)
     assert figures["glitch_pvs"] == [pytest.approx(worst, abs=1e-3)]
-    for name, area in areas.items():
-        assert figures[f"glitch_{name}_pvs"] == [pytest.approx(area, abs=1e-3)], name
-    # triangle of 0.4 ns base: height 2 area / base
-    assert figures["glitch_peak_mv"] == [pytest.approx(2 * worst / 0.4, rel=1e-3)]
+    for name in MAJOR_NAMES:
+        assert figures[f"glitch_{name}_pvs"] == [pytest.approx(areas.get(name, 0.0), abs=1e-3)], name
+    carries = [areas.get(name, 0.0) - 16 * LOAD_LAG for name in CARRY_NAMES]
+    for name, area in zip(CARRY_NAMES, carries):
+        assert figures[f"carry_{name}_pvs"] == [pytest.approx(area, abs=1e-3)], name
+    assert figures["carry_pvs"] == [pytest.approx(max(abs(area) for area in carries), abs=1e-3)]
 
 
-def test_glitch_of_an_output_pole_is_the_lag_times_the_step(tmp_path, capsys):
-    # the output trails the ideal step by tau, so each area is (v0 - v1) tau,
-    # positive going up in code because v(outp) - v(outn) falls
-    tau = 100e-12
-    glitch_record(tmp_path, tau=tau)
+def test_glitch_of_the_load_pole(tmp_path, capsys):
+    # the output trails the ideal step by tau, so each major carry reads
+    # (v0 - v1) tau, positive going up in code because v(outp) - v(outn)
+    # falls, and a 16-code carry through the load's own pole reads nothing
+    glitch_record(tmp_path, tau=posts.LOAD_TAU)
     posts.glitch(tmp_path, VDD)
     figures = printed(capsys)
-    lag = 2 * GLITCH_LSB * tau * 1e12
-    assert figures["glitch_up128_pvs"] == [pytest.approx(lag, rel=0.01)]
-    assert figures["glitch_down127_pvs"] == [pytest.approx(-lag, rel=0.01)]
-    assert figures["glitch_up64_pvs"] == [pytest.approx(lag, rel=0.01)]
-    assert figures["glitch_down63_pvs"] == [pytest.approx(-lag, rel=0.01)]
+    for name, codes in (("up128", 1), ("down127", -1), ("up64", 1), ("down63", -1)):
+        assert figures[f"glitch_{name}_pvs"] == [pytest.approx(codes * LOAD_LAG, rel=0.01)], name
+    assert figures["glitch_pvs"] == [pytest.approx(LOAD_LAG, rel=0.01)]
+    for name in CARRY_NAMES:
+        assert figures[f"carry_{name}_pvs"] == [pytest.approx(0.0, abs=0.01 * LOAD_LAG)], name
 
 
-@pytest.mark.parametrize("damage", ["missing", "short", "garbled", "column", "swapped", "stuck", "double"])
+def test_glitch_skew_of_a_late_cell(tmp_path, capsys):
+    # msb8 (cell 7) 30 ps behind the cells that turn off at 127 to 128
+    glitch_record(tmp_path, late=(7, 30e-12))
+    posts.glitch(tmp_path, VDD)
+    figures = printed(capsys)
+    assert figures["skew_ps"] == [pytest.approx(30.0, abs=0.5)]
+
+
+def test_glitch_reads_its_codes_and_edges_from_the_record(tmp_path, capsys):
+    # the same codes two periods later land in the same windows
+    glitch_record(tmp_path, {"up128": 0.3, "up16": -0.4}, lead=2)
+    posts.glitch(tmp_path, VDD)
+    figures = printed(capsys)
+    assert figures["glitch_up128_pvs"] == [pytest.approx(0.3, abs=1e-3)]
+    assert figures["carry_up16_pvs"] == [pytest.approx(-0.4 - 16 * LOAD_LAG, abs=1e-3)]
+    assert figures["glitch_pvs"] == [pytest.approx(0.3, abs=1e-3)]
+
+
+@pytest.mark.parametrize("damage", ["missing", "short", "garbled", "column", "swapped", "stuck", "double", "code"])
 def test_glitch_without_a_whole_record_fails(tmp_path, capsys, monkeypatch, damage):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     glitch_record(tmp_path, {"up128": 0.3})
@@ -411,21 +517,29 @@ def test_glitch_without_a_whole_record_fails(tmp_path, capsys, monkeypatch, dama
         path.unlink()
     elif damage == "short":
         # ends before the falling edge that closes the last window
-        glitch_record(tmp_path, end=31e-9)
+        glitch_record(tmp_path, end=46e-9)
     elif damage == "garbled":
         lines[20000] = lines[20000].replace("e", "x", 1)
         path.write_text("\n".join(lines) + "\n")
     elif damage == "column":
         path.write_text("\n".join(" ".join(line.split()[:-2]) for line in lines) + "\n")
     elif damage == "swapped":
-        # msb4's current where msb8's belongs, so the 127 to 128 switch never turns
+        # msb4's gate lines where msb8's belong, so the 127 to 128 switch never turns
         fields = [line.split() for line in lines]
-        path.write_text("\n".join(" ".join(f[:4] + f[6:8] + f[4:6]) for f in fields) + "\n")
+        order = list(range(len(fields[0])))
+        for gate in (3, 3 + 20):
+            first, second = 2 * (3 + gate), 2 * (7 + gate)
+            order[first:first + 2], order[second:second + 2] = order[second:second + 2], order[first:first + 2]
+        path.write_text("\n".join(" ".join(f[k] for k in order) for f in fields) + "\n")
     elif damage == "stuck":
         # 63 to 64 never reaches the output
         glitch_record(tmp_path, moved=0)
-    else:
+    elif damage == "double":
         glitch_record(tmp_path, moved=2)
+    else:
+        # a code vector between codes
+        fields = [line.split() for line in lines]
+        path.write_text("\n".join(" ".join(f[:5] + [f"{float(f[5]) + 0.5:.12e}"] + f[6:]) for f in fields) + "\n")
     assert posts.main(["glitch", str(tmp_path)]) == 1
     assert capsys.readouterr().out == ""
 
@@ -448,41 +562,69 @@ def test_unitmatch_spread(tmp_path, capsys):
         posts.unitmatch(tmp_path)
 
 
-def powerup_record(folder, held_lsb, tau, high_range=True, end=10.02e-6):
-    """A record that holds held_lsb until the edge at 10 us and then moves to
-    +1 LSB (code 128) with a single pole tau."""
-    lsb = (32 if high_range else 8) * 62.5e-6 / 256
-    time = np.concatenate([np.linspace(0.0, 9.9e-6, 100), np.linspace(9.9e-6 + 1e-12, end, 20001)])
-    after = np.clip(time - 10e-6, 0.0, None)
-    current = np.where(time < 10e-6, held_lsb * lsb, lsb + (held_lsb - 1.0) * lsb * np.exp(-after / tau))
-    write(folder / "powerup.txt", time, [current])
+def powerup_record(folder, tau, high_range=True, margin=(0.1, 0.4), end=25e-6, final=None):
+    """Full-scale current rising from 0 with a single pole tau from the start of
+    the ramp, and VDD minus the IREF pin stepping from margin[0] to margin[1]
+    at 200 ns."""
+    full = (32 if high_range else 8) * 62.5e-6 * 255 / 256
+    time = np.linspace(1e-10, end, 25001)
+    current = full * (1 - np.exp(-time / tau))
+    pin = np.where(time < 200e-9, margin[0], margin[1])
+    write(folder / "powerup.txt", time, [current, pin])
+    write(folder / "powerup_final.txt", [0], [[full if final is None else final], [margin[1]]])
+    return full
 
 
 @pytest.mark.parametrize("high_range", [True, False])
 def test_powerup_of_a_single_pole(tmp_path, capsys, high_range):
-    # from -255 LSB to +1 LSB, 256 LSB, within 0.5 LSB after tau ln(512)
-    powerup_record(tmp_path, -255.0, 0.2e-9, high_range)
+    # 255 LSB from zero, within 0.5 LSB after tau ln(510)
+    powerup_record(tmp_path, 0.5e-6, high_range)
     posts.powerup(tmp_path, high_range)
     figures = printed(capsys)
-    assert figures["powerup_held_lsb"] == [pytest.approx(-255.0, abs=1e-6)]
-    assert figures["powerup_final_lsb"] == [pytest.approx(1.0, abs=1e-6)]
-    assert figures["powerup_settle_ns"] == [pytest.approx(0.2 * math.log(512), abs=0.005)]
+    assert figures["powerup_us"] == [pytest.approx(0.5 * math.log(510), abs=0.002)]
+    assert figures["powerup_end_lsb"] == [pytest.approx(0.0, abs=1e-6)]
+    assert figures["iref_margin_v"] == [pytest.approx(0.4)]
+    assert figures["iref_final_margin_v"] == [pytest.approx(0.4)]
 
 
-def test_powerup_holding_code_128_already(tmp_path, capsys):
-    # the latches came up holding code 128, so the edge moves nothing
-    powerup_record(tmp_path, 1.0, 0.2e-9)
+def test_powerup_compliance_from_300_ns(tmp_path, capsys):
+    # the pin comes down only at 400 ns, inside the window that opens at 300 ns
+    time = np.linspace(1e-10, 25e-6, 25001)
+    full = 32 * 62.5e-6 * 255 / 256
+    current = full * (1 - np.exp(-time / 0.5e-6))
+    pin = np.where(time < 400e-9, 0.1, 0.4)
+    write(tmp_path / "powerup.txt", time, [current, pin])
+    write(tmp_path / "powerup_final.txt", [0], [[full], [0.4]])
     posts.powerup(tmp_path, True)
-    assert printed(capsys)["powerup_settle_ns"] == [0.0]
+    assert printed(capsys)["iref_margin_v"] == [pytest.approx(0.1)]
 
 
-@pytest.mark.parametrize("damage", ["short record", "garbled record", "missing"])
+def test_powerup_that_never_recovers_fails(tmp_path, capsys):
+    # a tail of 10 us leaves the record 20 LSB short at 25 us
+    powerup_record(tmp_path, 10e-6)
+    assert posts.main(["powerup", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("damage", ["short record", "garbled record", "one column", "no final",
+                                    "wrong range", "missing"])
 def test_powerup_without_its_inputs_fails(tmp_path, damage):
+    powerup_record(tmp_path, 0.5e-6)
+    path = tmp_path / "powerup.txt"
     if damage == "short record":
-        powerup_record(tmp_path, -255.0, 0.2e-9, end=10.01e-6)
+        powerup_record(tmp_path, 0.5e-6, end=20e-6)
     elif damage == "garbled record":
-        powerup_record(tmp_path, -255.0, 0.2e-9)
-        with open(tmp_path / "powerup.txt", "a") as stream:
-            stream.write("1.0e-5 nan\n")
-    with pytest.raises(OSError if damage == "missing" else ValueError):
+        lines = path.read_text().splitlines()
+        lines[5000] = lines[5000].replace("e", "x", 1)
+        path.write_text("\n".join(lines) + "\n")
+    elif damage == "one column":
+        path.write_text("\n".join(" ".join(line.split()[:2]) for line in path.read_text().splitlines()) + "\n")
+    elif damage == "no final":
+        (tmp_path / "powerup_final.txt").unlink()
+    elif damage == "wrong range":
+        # the low range's full scale in a high-range run
+        powerup_record(tmp_path, 0.5e-6, final=8 * 62.5e-6 * 255 / 256)
+    else:
+        path.unlink()
+    with pytest.raises(OSError if damage in ("missing", "no final") else ValueError):
         posts.powerup(tmp_path, True)
