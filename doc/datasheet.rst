@@ -459,11 +459,16 @@ typical and the worst sample at slow_cold, extracted array with mismatch.
 
 The same in the low range, where the unit's overdrive is smallest.
 
-.. image:: datasheet_settling.png
+.. image:: datasheet_settling_high.png
 
 Full-scale steps up and down at typical in the high range, 50 ohm and 2 pF on
 each output, extracted array, and the error against the final value with the
 0.5 LSB band.
+
+.. image:: datasheet_settling_low.png
+
+The same in the low range, where the neutralized gate feedthrough and the
+settling of the load show four times larger in LSB.
 
 .. image:: datasheet_noise.png
 
@@ -487,43 +492,56 @@ Application notes
 Reference current
 ~~~~~~~~~~~~~~~~~
 
-IREF is a current of 62.5 uA that flows into the IREF pin from a source
-referred to VDD. The full scale is 32 IREF with RANGE high and 8 IREF with
-RANGE low, so its accuracy and temperature drift are those of IREF. Every
-figure in this manual was taken with an ideal 62.5 uA source in parallel with
-100 Mohm.
+IREF is a current that flows into the IREF pin from a source referred to
+VDD, 62.5 uA nominal and from 50 to 75 uA. The full scale is 32 IREF with
+RANGE high and 8 IREF with RANGE low, so it scales with IREF, and its
+accuracy and temperature drift are those of IREF. The headroom rows hold at
+0.8, 1.0 and 1.2 times the nominal IREF at every corner. The pin settles at
+least 0.339 V below VDD (slow_cold, high range), so a PMOS mirror with that
+much compliance can drive it, and during a power-up with 100 ns ramps it
+stays at least 0.281 V below VDD from 200 ns after the ramp. Every other
+figure in this manual was taken with an ideal 62.5 uA source in parallel
+with 100 Mohm.
 
 Range selection
 ~~~~~~~~~~~~~~~
 
 RANGE changes the bias mirror ratio. It is a static pin, driven to VDD or
 VSS. After it changes, the full scale returns within 0.5 LSB of its new value
-in at most 3.70 us, and after power-up in at most 4.03 us, as the
-dynamic characteristics give. The bias filter sets both times, so codes
-converted before then carry a full-scale error.
+in at most 3.75 us, and after power-up in at most 3.83 us, as the dynamic
+characteristics give. The bias filter sets both times, so codes converted
+before then carry a full-scale error. In the low range the output overshoots
+to about 0.77 mA for about 1 us after a power-up, because the VBN filter
+capacitor, which returns to VDD, is precharged by the supply ramp.
 
 Power-up with CLK high
 ~~~~~~~~~~~~~~~~~~~~~~
 
 While CLK is high the latches hold, so a part that powers up with CLK high
 holds whatever state its latches took, and the output can sit anywhere from
-code 0 to code 255 until the first falling edge of CLK. The power-up bench
-(``benches/powerup.sp``) ramps VDD, VDDD and IREF in 1 us with CLK high and
-RST_N low, and lets CLK fall at 10 us. The latches came up holding codes 0,
-127, 128 and 255 at different corners and ranges. At the first falling edge
-the output took the reset code 128 and was within 0.5 LSB of it after at most
-1.72 ns (0 ns where it was there already), so RST_N held low through power-up
-and one falling edge of CLK set the output. The full scale itself then needs
-the recovery time above.
+code 0 to code 255 until the first falling edge of CLK. An earlier power-up
+bench ramped VDD, VDDD and IREF in 1 us with CLK high and RST_N low, and let
+CLK fall at 10 us (``make powerup`` on commit 5df1860, before the latches
+and the bias were changed; not run since). The latches came up holding codes
+0, 127, 128 and 255 at different corners and ranges. At the first falling
+edge the output took the reset code 128 and was within 0.5 LSB of it after
+at most 1.72 ns, so RST_N held low through power-up and one falling edge of
+CLK set the output. The full scale itself then needs the recovery time above.
+The power-up bench in CI now holds code 255 with CLK low and takes IREF from
+a PMOS mirror.
 
 Supply sensitivity
 ~~~~~~~~~~~~~~~~~~
 
-The full scale moves with VDD by 0.12 %/V in the high range and -0.36 %/V in
-the low range at typical. At slow_cold, where the units also have their least
-headroom (27.4 mV in the low range), the low range moves by -1.84 %/V. A
-supply ripple of 10 mV at that corner moves the full scale by 0.018 %, or
-0.05 LSB at full scale.
+The full scale moves with VDD by 1.37 %/V in the high range and 1.15 %/V in
+the low range at typical, and by at most 2.34 %/V over the corners and IREF
+range (slow_cold, high range, 50 uA), so a supply ripple of 10 mV moves the
+full scale by at most 0.023 %. These are DC figures. The VBN filter
+capacitor returns to VDD, so that a fast supply ramp precharges VBN, and
+supply ripple above the filter's corner, a few kilohertz, reaches VBN at
+about 5/17 of its size (the filter capacitor over the filter and array gate
+capacitance) and modulates the full scale. VDD should be decoupled
+accordingly.
 
 Code-dependent noise
 ~~~~~~~~~~~~~~~~~~~~

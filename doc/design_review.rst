@@ -6,8 +6,10 @@ faults that a concrete case can show, and it was changed where a finding held.
 A second reading of the plan added cases S1 and S2, and the review of the
 first circuit and of the plan for the drawn array and the model added R10 to
 R15 and P1 to P4, each reproduced on the circuit or recomputed before it was
-written down. R16 was found by the glitch bench. The table gives each failing
-case, its severity, the fix and the test or run that covers it.
+written down. R16 was found by the glitch bench. The review of the
+signed-off circuit added R17 to R24 and P5 to P11, and found the cause of
+R16. The table gives each failing case, its severity, the fix and the test
+or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -195,9 +197,13 @@ case, its severity, the fix and the test or run that covers it.
        because its latch drives four times the gate, and 15 LSB move against
        16 LSB for that time.
      - minor
-     - None needed: the glitch is at most 0.63 pV s against 1 pV s. Equal
-       gate loads on every latch would remove most of it.
-     - glitch bench, project row ``glitch`` in both ranges at every corner
+     - The MSB's falling gate was pulled down by a stack of three 1 um
+       devices sized for an 8 um switch. Each weight's latch now has its own
+       output stage, and a delay trim on its buffers (parameter ``buffer``)
+       lines the cells' gate crossings up to within 4 to 12 ps (design note
+       MSB latch delay after resizing).
+     - glitch bench, figure ``skew_ps`` and project row ``glitch`` in both
+       ranges at every corner
    * - R17
      - A full-scale step first moves the wrong way by 82 % of its size in the
        low range (41 mV, 255 to 0 at typical) and 17 % in the high range,
@@ -206,13 +212,18 @@ case, its severity, the fix and the test or run that covers it.
        cannot see it, because at 127 to 128 and 63 to 64 the widths switched
        on and off nearly cancel.
      - serious
-     - FIX_R17
+     - Each gate also drives a device of 0.6 of the switch's width on the
+       opposite output, with drain and source on that output, which takes
+       out the charge that the switch's gate-drain capacitance and channel
+       put in (design note Low-range dynamic spur at slow_cold). The on-gate
+       stays at VDD and the make-before-break rule is kept.
      - settling bench, figures ``feedthrough_pct`` (project row
        ``feedthrough``, at most 25 % in both ranges at every corner) and
        ``cm_rise_mv``; glitch bench with the carries 0 to 16 and 16 to 32;
        dac bench, figure ``dynamic_spur_dbc`` (project row ``dynamic_spur``,
        at most -66 dBc in both ranges at every corner); planted fault
-       FAULT_R17
+       ``switch_drive`` (the neutralizing devices tied to their own output),
+       caught by ``feedthrough``
    * - R18
      - The model's SFDR equals an ideal quantizer's on the same record, its
        DC agreement is exact by construction, and its cell timing came from
@@ -220,7 +231,11 @@ case, its severity, the fix and the test or run that covers it.
        cells while the latch-driven circuit has them behind. The low range
        reused the high range's timing.
      - serious
-     - FIX_R18
+     - The model bench runs the latch-driven core (clock buffer, latches and
+       switches on the extracted array) in both ranges, reads each cell's
+       gate lines and its drain net's current through a sense source, and
+       fits each group's delay, time constant and feedthrough charge per
+       range (design note Model timing from the latch-driven core).
      - model bench, figure ``model_dynamic_lsb`` (project row
        ``model_dynamic``, at most 0.5 LSB in both ranges) and
        ``ideal_sfdr_db`` printed beside ``sfdr_db``
@@ -230,7 +245,10 @@ case, its severity, the fix and the test or run that covers it.
        2.07 V while VDD is 0.87 V, and the run stops at slow_cold in the low
        range.
      - serious
-     - FIX_R19
+     - The reference cascodes take their gate from VBCR ahead of its filter,
+       and the VBN filter capacitor returns to VDD, so the supply ramp
+       precharges VBN and IREF is not left to charge it through the lift
+       (design note IREF compliance at power-up).
      - power-up bench in CI with 100 ns ramps and IREF from a PMOS mirror,
        project rows ``powerup`` (within 20 us) and ``iref_compliance`` (IREF
        pin at least 0.25 V below VDD from 200 ns after the ramp), both ranges
@@ -240,7 +258,10 @@ case, its severity, the fix and the test or run that covers it.
      - Headroom falls to -5.9 mV at ss, 1.08 V, 85 C in the high range with
        IREF 20 % high, and the datasheet gave no IREF range.
      - serious
-     - FIX_R20
+     - IREF is specified from 50 to 75 uA. The cascode bias diode XMB is
+       widened from 1.15 to 1.25 um, which balances the cascode's margin at
+       ss, 1.08 V, 85 C and 75 uA against the source's at slow_cold and 50 uA
+       (design note Headroom over the IREF range).
      - headroom bench at 0.8, 1.0 and 1.2 times IREF, project rows
        ``headroom`` and ``headroom_hot``
    * - R21
@@ -255,7 +276,10 @@ case, its severity, the fix and the test or run that covers it.
      - The range ratio sat 1 % low at ff, 1.08 V, 85 C without mismatch and
        3.4 sigma from its limit at slow_cold.
      - minor
-     - FIX_R22
+     - A trim finger of about a fifth of a unit finger joins the low-range
+       diode, because the offset is systematic: the unit drains ride on the
+       switches' common nodes, the reference drains on the IREF pin (design
+       note Range ratio below 4 without mismatch).
      - fullscale bench without mismatch at the three corners and at ff,
        1.08 V, 85 C (crossing run); the 100-sample sweep at slow_cold and
        fast_hot is run on the drawn bias

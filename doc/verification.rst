@@ -33,11 +33,17 @@ Benches
    * - settling
      - core, 200 MHz clock, lines from kit buffers, 50 ohm and 2 pF on each
        output, both ranges
-     - full-scale steps up and down, timed from the falling CLK edge at the pin
-     - ``settle_ns``, ``cm_dip_mv`` over all 20 common nodes
+     - full-scale steps up and down, timed from the falling CLK edge at the
+       pin; the steps are found from the held output levels at the falling
+       edges
+     - ``settle_ns``, ``cm_dip_mv`` and ``cm_rise_mv`` over all 20 common
+       nodes, ``feedthrough_pct`` (the wrong-way peak over the full-scale
+       step, the larger of the two steps)
    * - headroom
-     - bias with one schematic cell of 16, 4 and 1 LSB, each on its switch,
-       code 255, on-side output at VDD less 255 I_LSB through 50 ohm
+     - bias with one schematic cell of 16, 4 and 1 LSB, each on its switch
+       and driven by a transparent latch of its weight, code 255, on-side
+       output at VDD less 255 I_LSB through 50 ohm, IREF at 0.8, 1.0 and 1.2
+       times 62.5 uA
      - operating point, then the supply and both outputs 50 mV higher
      - ``headroom_mv`` (lowest vds - vdsat of any source or cascode),
        ``supply_pct_per_v`` (the cells' current against VDD)
@@ -68,37 +74,54 @@ Benches
      - ``power_mw``
    * - dac
      - whole circuit with the decoder in Icarus, 2 pF on each output
-     - codes 255 and 0 held, then a 32-sample coherent sine of 7 cycles, D
-       launched after the falling CLK edge
-     - ``fullscale_error_pct``, ``diff_fullscale_error_pct``, ``error_lsb``
+     - a 64-sample coherent sine of 7 cycles after two lead-in samples, D
+       launched after the falling CLK edge; the static figures take each
+       code at the end of its period, full scale from the sine's one sample
+       at 255 and one at 0; the period averages are fitted against the code
+       and the previous code (gain, one-period delay share, offset) and the
+       residual's largest bin but DC is taken against the tone
+     - ``fullscale_error_pct``, ``diff_fullscale_error_pct``, ``error_lsb``,
+       ``dynamic_spur_dbc`` with its bin and the delay share
    * - glitch
      - core, 200 MHz clock, lines from kit buffers, 50 ohm and 2 pF on each
        output, both ranges
-     - codes 127, 128, 127, 63, 64, 63, one a period; each transition's net
-       area of the differential output against an ideal step at the instant
-       the turning MSB switch's current crosses its midpoint
-     - ``glitch_pvs`` (the largest of the four), each transition's signed
-       area, ``glitch_peak_mv``
+     - codes 127, 128, 127, 63, 64, 63, 0, 16, 32, one a period, read from
+       the record; each transition's net area of the differential output
+       against an ideal step at the instant the turning MSB pair's gate
+       lines cross, and for the 16-code carries against that step through
+       the load's pole
+     - ``glitch_pvs`` (the largest of the four 1-code carries), ``carry_pvs``
+       (the larger of 0 to 16 and 16 to 32), each transition's signed area,
+       ``glitch_peak_mv``, ``skew_ps`` (the spread of the gate crossings of
+       the cells that turn at one edge)
    * - model
      - bias, extracted array and the 20 switches, gates driven from the
-       bench through 1 kohm, then the real-number model in Icarus
+       bench through 1 kohm; in the nominal run also the latch-driven core
+       (clock buffer, latches, switches on the extracted array) with a sense
+       source on each cell's drain net; then the real-number model in Icarus
      - in one ngspice session: each cell's current against the output
        voltage at codes 255 and 0 in both ranges, all 256 codes in DC into
        50 ohm (half codes between them, which Newton needs), and in the
-       nominal run a code step with 2 pF for each cell's timing; then the
+       nominal run a 25-code sequence through the latch-driven core in both
+       ranges, whose first 7 codes give each group's delay, time constant
+       and feedthrough charge and whose last 18 (full-scale steps, the major
+       carries, sine samples) are compared with the model; then the
        model's DC sweeps with 1% gradients every 15 degrees, a 1% bowl on
        the drawn map and on the row-by-row baseline, and a 1024-sample sine
        of 127 periods in time
      - ``gradient_inl_lsb``, ``bowl_ratio``, ``fullscale_error_pct``,
-       ``inl_error_lsb``, ``sfdr_db`` with ``sfdr_spur_bin``, and the
-       transistors' and the model's INL in each range
-   * - powerup, outside CI
-     - whole circuit with the decoder in Icarus, 2 pF on each output
-     - VDD, VDDD and IREF ramped in 1 us with CLK high and RST_N low, CLK
-       falling at 10 us, every node starting from 0 V
-     - ``powerup_held_lsb`` (the output that the holding latches give),
-       ``powerup_final_lsb``, ``powerup_settle_ns`` (to 0.5 LSB of code 128
-       from the falling edge, 0 where the edge moves nothing)
+       ``inl_error_lsb``, ``sfdr_db`` with ``sfdr_spur_bin`` and
+       ``ideal_sfdr_db`` (an ideal 8-bit quantizer on the same record),
+       ``model_dynamic_lsb`` (the largest difference of period-averaged
+       outputs from the transistors, in LSB of the range, nominal runs), the
+       fitted timing, and the transistors' and the model's INL in each range
+   * - powerup
+     - core, CLK low, code 255, IREF from a PMOS mirror on VDD
+     - VDD, VDDD and the mirror's input ramped in 100 ns, every node from
+       0 V, record to 25 us; the final value is an operating point
+     - ``powerup_us`` (from the start of the ramp to the last exit from
+       0.5 LSB of the final full scale), ``iref_margin_v`` (lowest VDD minus
+       the IREF pin from 300 ns), ``powerup_end_lsb``
    * - decoder
      - decoder RTL into the real-number model, in Icarus
      - all 256 codes in a fixed-seed order against a reference model line by
@@ -124,11 +147,15 @@ run, so rows 6 and 7 judge the array as drawn. A cell sinks
 transistor sweep over the output range of its range, so its output
 conductance and the mismatch of its two switches stay in. Each output node
 obeys ``C dv/dt = (VDD - v) / 50 ohm - i(v)``, with C the 2 pF load and the
-rail's own capacitance, read from the code step (2.05 pF). A cell moves after
-its own delay with its own time constant, both fitted to the code step so
-that its steered current keeps the transistors' centre of area (and with it
-the net charge of the gate feedthrough) and their last exit from a 10% band.
-The latches are transparent while CLK is low, as in the core. Between
+rail's own capacitance. A cell moves after its own delay with its own time
+constant and puts a feedthrough charge into the output it moves to, released
+with the same time constant. In each range the delay, time constant and
+charge of each group of cells (MSB, ISB, binary) and the output pole are
+fitted to the calibration steps of the latch-driven core, on their shape and
+on each step's period area, and each cell's delay is shifted by its own gate
+crossing. Because the fit cannot tell a cell's time constant from the load
+pole, the capacitance it prints is a fit value. The latches are transparent
+while CLK is low, as in the core. Between
 changes the model steps in 20 ps while a cell moves and then in doubling
 steps until the outputs land on their settled values, which the DC sweeps
 use directly. An unknown line makes the output currents NaN, which the
@@ -138,8 +165,12 @@ The model's static figures are its DC sweeps: its INL from a gradient or a
 bowl is the largest change of its INL that the gradient or the bowl causes,
 with the same cells and the same sample. The SFDR is taken on the period
 averages of the differential load voltage, which keep the settling and the
-feedthrough that an end-of-period sample would miss. Mismatch runs of the
-model bench judge only the DC agreement and leave out the code step and the
+feedthrough that an end-of-period sample would miss. An ideal 8-bit
+quantizer reads 65.77 dB on the same record, so the SFDR row judges
+quantization more than the circuit; the circuit's own spurs are judged on
+transistors by the dac bench's ``dynamic_spur_dbc`` and the model's timing
+by ``model_dynamic_lsb``. Mismatch runs of the model bench (SIGNOFF_SEED
+set) judge only the DC agreement and leave out the core sequence and the
 sine, so their cells carry no timing.
 
 Long runs

@@ -231,15 +231,21 @@ def endpoint_error(values, codes):
     return error, largest(error)
 
 
-def period_averages(time, value, start, period, count):
-    """Mean of value over each period from start + i period, i = 0 .. count - 1,
-    by the trapezoidal rule with the ends interpolated."""
+def _periodic(time, value, period, count):
+    """A record and its periods, checked."""
     time = _finite(time, "time", minimum=2)
     value = _finite(value, "value", time.size)
     if np.any(np.diff(time) <= 0):
         raise ValueError("time is not strictly increasing")
     if not period > 0 or count < 1:
         raise ValueError("period must be positive and count at least 1")
+    return time, value
+
+
+def period_averages(time, value, start, period, count):
+    """Mean of value over each period from start + i period, i = 0 .. count - 1,
+    by the trapezoidal rule with the ends interpolated."""
+    time, value = _periodic(time, value, period, count)
     edges = start + period * np.arange(count + 1)
     if edges[0] < time[0] or edges[-1] > time[-1]:
         raise ValueError(f"periods run from {edges[0]:g} to {edges[-1]:g}, "
@@ -313,12 +319,7 @@ def dynamic_spur(averages, codes, previous):
 
 def sample(time, value, start, period, count):
     """Values at start + i period, i = 0 .. count - 1, interpolated linearly."""
-    time = _finite(time, "time", minimum=2)
-    value = _finite(value, "value", time.size)
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time is not strictly increasing")
-    if not period > 0 or count < 1:
-        raise ValueError("period must be positive and count at least 1")
+    time, value = _periodic(time, value, period, count)
     instants = start + period * np.arange(count)
     if instants[0] < time[0] or instants[-1] > time[-1]:
         raise ValueError(f"samples run from {instants[0]:g} to {instants[-1]:g}, "

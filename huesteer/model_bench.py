@@ -44,6 +44,8 @@ CALIBRATION_GROUPS = ["msb", "isb", "bin", "bin", "isb", "msb"]
 CHECK = [255, 0, 255, 127, 128, 127, 63, 64, 63, 128, 218, 255, 218, 128, 37, 0, 37, 128]
 SEQUENCE = CALIBRATION + CHECK
 LINE_LAUNCH = 0.5e-9
+# largest time step of the core sequence; the 20 ps print step as the limit took a third more CPU
+CORE_STEP = 100e-12
 # timing fits: each step's first 2 ns on a 2 ps grid, settled levels from a
 # period's last 0.5 ns
 FIT_WINDOW = 2e-9
@@ -270,7 +272,7 @@ def deck(header, netlist, vdd, sizes, transient=True):
         for name, level in RANGES.items():
             lines += [
                 f"alter vrange dc = {vdd * level}",
-                f"tran 20p {sequence_stop(SEQUENCE) * 1e9:.4g}n",
+                f"tran 20p {sequence_stop(SEQUENCE) * 1e9:.4g}n 0 {CORE_STEP * 1e12:g}p",
                 f"wrdata core_{name}.txt {dynamic_vectors()}",
             ]
     lines += [".endc", ".end", ""]

@@ -370,15 +370,19 @@ def plot_linearity(folder, corner, worst_corner):
 
 
 def plot_settling(folder, corner):
-    found = in_range(runs(folder, "settling", corner), 1)
-    if not found:
-        raise ValueError(f"{folder}: no settling run in the high range at the {corner} corner")
-    run = found[0]
-    time, output, steps, lsb = settling_record(run)
-    print(f"settling, high range, {run.label}:")
-    print(f"  {run.path / 'settling.txt'}")
-    title = f"{folder}, {corner}: full-scale steps, high range (2 mA), 50 ohm and 2 pF"
-    return {"datasheet_settling.png": partial(draw_settling, time, output, steps, lsb, title)}
+    found = runs(folder, "settling", corner)
+    plots = {}
+    for high_range, name in RANGES.items():
+        ranged = in_range(found, high_range)
+        if not ranged:
+            raise ValueError(f"{folder}: no settling run in the {name} at the {corner} corner")
+        run = ranged[0]
+        time, output, steps, lsb = settling_record(run)
+        print(f"settling, {name}, {run.label}:")
+        print(f"  {run.path / 'settling.txt'}")
+        title = f"{folder}, {corner}: full-scale steps, {name} ({FULL_SCALE[high_range]}), 50 ohm and 2 pF"
+        plots[f"datasheet_settling_{name.split()[0]}.png"] = partial(draw_settling, time, output, steps, lsb, title)
+    return plots
 
 
 def plot_noise(folder, corner):

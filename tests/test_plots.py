@@ -196,7 +196,8 @@ def test_main_draws_every_plot_of_a_run(tmp_path, monkeypatch, capsys):
     for high_range in (0, 1):
         make_run(tmp_path, "linearity", f"typical_high_range_{high_range}", high_range, "inl_lsb = 0\n")
         noise_records(make_run(tmp_path, "noise", f"typical_high_range_{high_range}", high_range))
-    settling_records(make_run(tmp_path, "settling", "typical_high_range_1", 1))
+    for high_range in (0, 1):
+        settling_records(make_run(tmp_path, "settling", f"typical_high_range_{high_range}", high_range))
     tone = np.sin(2 * np.pi * 7 * np.arange(64) / 64)
     (tmp_path / "model_samples.txt").write_text("".join(f"{value:.9e}\n" for value in tone))
     out = tmp_path / "out"
@@ -204,7 +205,7 @@ def test_main_draws_every_plot_of_a_run(tmp_path, monkeypatch, capsys):
     assert plots.main([str(tmp_path), str(out), "--worst-corner", "none",
                        "--spectrum", str(tmp_path / "model_samples.txt")]) == 0
     names = ["datasheet_inl_dnl_high.png", "datasheet_inl_dnl_low.png", "datasheet_noise.png",
-             "datasheet_settling.png", "datasheet_spectrum.png"]
+             "datasheet_settling_high.png", "datasheet_settling_low.png", "datasheet_spectrum.png"]
     assert sorted(path.name for path in out.iterdir()) == names
     for name in names:
         image = (out / name).read_bytes()

@@ -5,7 +5,7 @@ Failure
 -------
 
 The power-up bench ramps VDD, VDDD and IREF in 100 ns, with IREF from a PMOS
-mirror on VDD. With the bias of commit HEAD, VDD minus the IREF pin fell to
+mirror on VDD. With the bias of commit e07a7ab (run ``build/work/bias/unrepaired``), VDD minus the IREF pin fell to
 0.094 V at slow_cold in the high range from 200 ns after the ramp (limit
 0.25 V), and the pin sat within 0.1 V of VDD until 0.3 us. The other five
 runs passed, and the output recovered within 4.7 us everywhere, so the
@@ -25,7 +25,10 @@ current lifted the pin by 0.27 V above its settled value.
 A source follower from VDD to vbn, gated by the IREF pin, charged the filter
 quickly but leaked into vbn in steady state and raised the low-range full
 scale by 3.5 % at fast_hot. A vbn filter resistor three times larger gave
-0.2499 V of margin and doubled the recovery time to 12.7 us.
+0.2499 V of margin and doubled the recovery time to 12.7 us. A diode-connected
+NMOS across the lift resistor, from the IREF pin to vbnr, gave 0.200 V
+(1/1 um) and 0.193 V (2/0.13 um) at slow_cold in the high range, because
+at ss and -40 C it stays off at the 0.4 V that the lift then carries.
 
 Fix
 ---

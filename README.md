@@ -21,8 +21,12 @@ D is sampled on the rising edge of the decoder clock, which comes from the
 analog clock buffer. The latches are transparent while CLK is low, so every
 switch moves at the falling edge of CLK. Code k puts k I_LSB on IOUTP and
 255 - k on IOUTN, with I_FS = 256 I_LSB = 32 IREF (high range) or 8 IREF
-(low range). The latch drives full swing and turns a switch off only after its
-partner has turned on, so the common node of a pair never loses its path.
+(low range). Each latch drives full swing with an output stage sized for its
+own switch and turns a switch off only after its partner has turned on, so
+the common node of a pair never loses its path. Each switch gate also drives
+a device of 0.6 of the switch's width on the opposite output, which takes
+back the charge that the gate swing couples through the switch into its own
+output.
 
 ## Ports
 
@@ -32,7 +36,7 @@ partner has turned on, so the common node of a pair never loses its path.
 | CLK | input | 200 MHz clock, CMOS levels; the output moves on its falling edge |
 | RST_N | input | active-low reset of the decoder, asserted asynchronously; resets to code 128 |
 | RANGE | input | 1 for 2 mA full scale, 0 for 0.5 mA, static while converting |
-| IREF | input | 62.5 uA reference current, sunk by the IP |
+| IREF | input | reference current, 62.5 uA nominal, 50 to 75 uA, sunk by the IP; the full scales scale with it |
 | IOUTP, IOUTN | output | current outputs, each to 50 ohm to VDD |
 | VDD | supply | analog supply of bias, array, switches, latches and clock buffer |
 | VDDD | supply | decoder supply, same range as VDD |
