@@ -28,18 +28,20 @@ Features
 --------
 
 - 8 bits at 200 MS/s, segmented 4+2+2, thermometer-coded MSBs and ISBs
-- 2 mA or 0.5 mA differential full scale from a 62.5 uA reference, selected by RANGE
-- DNL and INL of at most 0.29 and 0.41 LSB over 10 mismatch samples at every corner, without trim
-- settling to 0.5 LSB within 1.5 ns (2 mA) or 1.8 ns (0.5 mA) of the clock edge into 50 ohm and 2 pF
-- glitch impulse of at most 0.63 pV s at the major carries
+- 2 mA or 0.5 mA differential full scale from a 62.5 uA reference (50 to 75 uA), selected by RANGE
+- DNL and INL of at most 0.38 and 0.48 LSB over every mismatch sample run, without trim
+- settling to 0.5 LSB within 1.5 ns (2 mA) or 1.9 ns (0.5 mA) of the clock edge into 50 ohm and 2 pF
+- glitch impulse of at most 0.71 pV s at the major carries, gate feedthrough neutralized
+- largest spur of the period-averaged output -67 dBc or lower for a 64-sample sine on transistors
 - output noise of at most 20.4 pA/rtHz at mid-scale and 100 kHz
-- 3.1 mW (high range) or 1.3 mW (low range) from VDD at 200 MS/s, output current included
+- 3.7 mW (high range) or 1.9 mW (low range) from VDD at 200 MS/s, output current included, at most 4.3 and 2.3 mW
 - unit array of 119 by 109 um with a dummy ring and spare units
 
-These figures are the worst of the electrical characteristics below (power at
-typical only), from the whole sign-off run on commit f047722. Linearity,
-settling and glitch come from the extracted array, noise is an estimate from
-.noise on the extracted array, and power comes from the whole circuit.
+These figures are the worst of the electrical characteristics below, from CI
+on commit 8f038bf and from the crossing and mismatch runs on commit 6823427.
+Linearity, settling and glitch come from the extracted array, noise is an
+estimate from .noise on the extracted array, and power and the spur come from
+the whole circuit.
 
 Block diagram
 -------------
@@ -76,7 +78,7 @@ Pins
      - 1 for a 2 mA full scale, 0 for 0.5 mA; static while converting
    * - IREF
      - analog input
-     - reference current of 62.5 uA, sunk by the DAC
+     - reference current, 62.5 uA nominal and 50 to 75 uA, sunk by the DAC
    * - IOUTP, IOUTN
      - analog outputs
      - current outputs, each to 50 ohm to VDD; code k sinks k I_LSB on IOUTP
@@ -94,19 +96,25 @@ Pins
 Electrical characteristics
 --------------------------
 
-Every figure below comes from one whole sign-off run, ``make signoff``
-(``signoff run`` on ``signoff/array.toml`` and ``signoff/huesteer.toml``) on
-commit f047722, which ended in SIGNOFF PASS for both, except the power-up
-figures, which come from ``make powerup`` on commit 5df1860. The corners are
-typical (tt, 1.2 V, 25 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and
-fast_hot (ff, 1.32 V, 85 C, passives bcs). Typ is the typical corner; min and
-max are taken over the three corners and, where a row draws mismatch, over the
-10 fixed-seed samples of each. IREF is 62.5 uA and each output drives 50 ohm
-to VDD, with 2 pF where a figure is dynamic. The source column says what was
-simulated: the extracted array (capacitance-only extraction of the drawn array,
-with the bias, switches, latches and clock buffer as schematics), the
-schematic, the whole circuit (the extracted core with the decoder in Icarus
-and its line drivers as transistors) or the real-number model.
+The figures below come from the whole sign-off run of the clean-clone CI
+(``.ci/run``, which calls ``make check``) on commit 8f038bf, named CI below,
+except where a row names another run. The CI corners are typical (tt, 1.2 V,
+25 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V,
+85 C, passives bcs). Typ is the typical corner, or the median of its 10
+mismatch samples where the row draws mismatch. Min and max are taken over
+every corner, crossing corner and mismatch sample that was run for the row,
+and the last column names those runs. The crossing corners
+(``signoff/crossing/corners.toml``) and the 30-sample mismatch sweep were run
+on commit 6823427, before the switch drive and the bias were changed, and are
+rerun once the switch row and the bias are drawn; until then their figures
+stand in the min and max beside the CI's, named as crossing 6823427 and sweep
+6823427 (verification document, Crossing corners and Mismatch sweep). IREF is
+62.5 uA and each output drives 50 ohm to VDD, with 2 pF where a figure is
+dynamic. The source column says what was simulated: the extracted array
+(capacitance-only extraction of the drawn array, with the bias, switches,
+latches and clock buffer as schematics), the schematic, the whole circuit
+(the extracted core with the decoder in Icarus and its line drivers as
+transistors) or the real-number model.
 
 Static characteristics
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -120,7 +128,7 @@ Static characteristics
      - typ
      - max
      - unit
-     - source
+     - source and runs
    * - resolution
      -
      -
@@ -130,85 +138,93 @@ Static characteristics
      -
    * - full-scale current
      - RANGE = 1
-     - 1.982
-     - 1.999
-     - 2.006
+     - 1.979
+     - 2.000
+     - 2.005
      - mA
-     - extracted array, 10 mismatch samples
+     - extracted array; CI, 10 mismatch samples at each corner
    * - full-scale current
      - RANGE = 0
-     - 0.4990
+     - 0.4940
+     - 0.4977
      - 0.5021
-     - 0.5066
      - mA
-     - extracted array, 10 mismatch samples
+     - the same
    * - high over low full scale
      - specification 3.92 to 4.08
-     - 3.952
-     - 3.982
-     - 3.998
+     - 3.985
+     - 4.014
+     - 4.037
      -
-     - extracted array, 10 mismatch samples
-   * - DNL, largest of 10 samples
+     - the same; without mismatch 3.993 to 4.015 at the CI corners and at
+       ss and ff 1.08 V 85 C and ff 1.32 V -40 C (design note Range ratio
+       below 4 without mismatch)
+   * - DNL, largest of the samples
      - RANGE = 1 / RANGE = 0, without trim
      -
-     - 0.149 / 0.240
-     - 0.291
+     - 0.086 / 0.142
+     - 0.383
      - LSB
-     - extracted array, 10 mismatch samples
-   * - INL, endpoint line, largest of 10 samples
+     - extracted array; CI, 10 samples at each corner (0.347 at most);
+       sweep 6823427, 30 samples, low range (0.383 at slow_cold)
+   * - INL, endpoint line, largest of the samples
      - RANGE = 1 / RANGE = 0, without trim
      -
-     - 0.211 / 0.344
-     - 0.412
+     - 0.111 / 0.182
+     - 0.476
      - LSB
-     - extracted array, 10 mismatch samples
+     - the same (CI 0.464 at most; sweep 0.476 at slow_cold)
    * - full-scale error against 255/256 of 32 or 8 IREF
-     - RANGE = 1 / RANGE = 0, 200 MS/s, typical only
-     -
-     - 0.249 / 0.330
-     -
+     - RANGE = 1 / RANGE = 0, 200 MS/s
+     - 0.047
+     - 0.264 / 0.559
+     - 1.057
      - %
-     - whole circuit
+     - whole circuit; CI, three corners, no mismatch
    * - largest error against the endpoint line
-     - held codes and a coherent sine at 200 MS/s, RANGE = 1 / RANGE = 0
+     - coherent 64-sample sine at 200 MS/s, RANGE = 1 / RANGE = 0
      -
-     - 0.0090 / 0.0055
-     - 0.0096
+     - 0.0138 / 0.0073
+     - 0.0145
      - LSB
-     - whole circuit, no mismatch
+     - whole circuit; CI, three corners, no mismatch
    * - full-scale supply sensitivity
      - RANGE = 1, VDD and outputs 50 mV higher
-     - 0.120
-     - 0.120
-     - 0.282
+     - 1.06
+     - 1.37
+     - 2.34
      - %/V
-     - schematic, one cell of each weight
+     - schematic, one cell of each weight; CI, three corners and ss 1.08 V
+       85 C, IREF 50 to 75 uA
    * - full-scale supply sensitivity
      - RANGE = 0, the same
-     - -1.835
-     - -0.360
-     - 0.145
+     - -0.33
+     - 1.15
+     - 1.40
      - %/V
-     - schematic, one cell of each weight
+     - the same
    * - lowest vds - vdsat of a unit source or cascode
-     - code 255, output at its lowest, RANGE = 1 / RANGE = 0
-     - 27.4
-     - 101.8 / 78.6
+     - code 255, output at its lowest, IREF 50 / 62.5 / 75 uA
+     - 6.4
+     - 53.4 / 65.5 / 76.3
      -
      - mV
-     - schematic, one cell of each weight
-   * - the same at ss, 1.08 V, 85 C
-     - RANGE = 1 / RANGE = 0
-     - 21.7 / 83.0
+     - schematic, one cell of each weight on latches; CI, three corners and
+       ss 1.08 V 85 C; the min is slow_cold, low range, 50 uA, and 6.6 mV at
+       ss 1.08 V 85 C, high range, 75 uA
+   * - VDD minus the IREF pin
+     - IREF from a PMOS mirror on VDD, settled
+     - 0.339
+     - 0.500 / 0.641
      -
-     -
-     - mV
-     - schematic, one cell of each weight
+     - V
+     - core; CI power-up bench, three corners, RANGE = 1 / RANGE = 0
 
-The supply sensitivity and headroom figures include ss, 1.08 V, 85 C beside
-the three corners, and the min of the headroom at the three corners is
-slow_cold in the low range.
+The typical figures of the two full-scale currents, the DNL and the INL are
+medians of the 10 samples at typical. Without mismatch, the headroom at
+typical is 65.5 mV (low range) and 82.9 mV (high range), and the supply
+sensitivity at slow_cold with 62.5 uA is -0.02 %/V (low) and 2.05 %/V
+(high).
 
 Dynamic characteristics
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -222,7 +238,7 @@ Dynamic characteristics
      - typ
      - max
      - unit
-     - source
+     - source and runs
    * - update rate
      - CLK at 50 % duty
      -
@@ -232,96 +248,161 @@ Dynamic characteristics
      - whole circuit
    * - settling to 0.5 LSB from the falling CLK edge
      - full-scale steps up and down, RANGE = 1
-     - 0.751
-     - 1.074
-     - 1.483
+     - 0.867
+     - 1.016
+     - 1.53
      - ns
-     - extracted array
+     - extracted array; CI, three corners (1.346 at most); crossing 6823427
+       (1.53 at ss 1.08 V 85 C)
    * - settling to 0.5 LSB from the falling CLK edge
      - the same, RANGE = 0
-     - 1.347
-     - 1.468
-     - 1.791
+     - 1.316
+     - 1.414
+     - 1.90
      - ns
-     - extracted array
-   * - glitch impulse
+     - the same (CI 1.674 at most; crossing 1.90 at ss 1.08 V 85 C)
+   * - wrong-way peak of a full-scale step, over the step
+     - RANGE = 1 / RANGE = 0
+     - 0.34
+     - 0.48 / 1.32
+     - 1.96
+     - %
+     - extracted array; CI, three corners
+   * - glitch impulse at the major carries
      - 127 to 128, 63 to 64 and back, RANGE = 1
-     - 0.365
-     - 0.458
-     - 0.627
+     - 0.383
+     - 0.454
+     - 0.705
      - pV s
-     - extracted array
-   * - glitch impulse
+     - extracted array; CI, three corners (0.516 at most); crossing 6823427
+       (0.705 at ss 1.08 V 85 C)
+   * - glitch impulse at the major carries
      - the same, RANGE = 0
-     - 0.042
-     - 0.042
-     - 0.079
+     - 0.126
+     - 0.171
+     - 0.255
      - pV s
-     - extracted array
+     - extracted array; CI, three corners
+   * - glitch impulse of a 16-code carry
+     - 0 to 16 and 16 to 32, against the step through the load's pole,
+       both ranges
+     - 0.172
+     - 0.181 / 0.266
+     - 0.287
+     - pV s
+     - extracted array; CI, three corners
+   * - spread of the cells' switching instants
+     - every code change of the glitch bench, both ranges
+     - 3.6
+     - 7.9
+     - 12.5
+     - ps
+     - extracted array; CI, three corners
    * - deepest dip of a switch pair's common node
      - full-scale steps, both ranges
-     - 21.2
-     - 25.8
-     - 27.3
+     - 20.6
+     - 28.4
+     - 30.7
      - mV
-     - extracted array
-   * - SFDR
+     - extracted array; CI, three corners
+   * - highest rise of a switch pair's common node
+     - full-scale steps, both ranges
+     - 92
+     - 120 / 147
+     - 170
+     - mV
+     - extracted array; CI, three corners
+   * - largest spur of the period averages
+     - 64-sample sine at 21.9 MHz (bin 7), delay and gain fitted, RANGE = 1
+     - -75.5
+     - -74.6
+     - -73.6
+     - dBc
+     - whole circuit; CI, three corners
+   * - largest spur of the period averages
+     - the same, RANGE = 0
+     - -76.9
+     - -72.7
+     - -67.4
+     - dBc
+     - whole circuit; CI, three corners
+   * - SFDR of the model
      - full-scale tone at 24.8 MHz (bin 127 of 1024), 200 MS/s
-     - 64.6
      - 65.9
-     - 66.1
+     - 66.2
+     - 66.3
      - dB
-     - model, parameters from the extracted array
+     - model; CI, three corners; an ideal 8-bit quantizer reads 65.8 dB on
+       the same record
    * - output noise at 100 kHz
      - code 128, RANGE = 1, loads noiseless
      - 19.2
      - 19.9
      - 20.4
      - pA/rtHz
-     - extracted array, estimate from .noise with the code held
+     - extracted array, estimate from .noise with the code held; CI, three
+       corners; crossing 6823427 (20.4 at ss -40 C bcs)
    * - output noise at 10 MHz
      - the same
      - 12.8
      - 13.4
      - 13.7
      - pA/rtHz
-     - the same
+     - the same, CI
    * - output noise at 100 kHz
      - code 255, RANGE = 1
      - 236
      - 259
-     - 281
+     - 290
      - pA/rtHz
-     - the same
+     - the same; CI (279 at most); crossing 6823427 (290 at ff 1.32 V -40 C)
    * - output noise at 100 kHz
      - code 255, RANGE = 0
-     - 99
-     - 110
-     - 120
+     - 98.8
+     - 109
+     - 124
      - pA/rtHz
-     - the same
+     - the same; CI (119 at most); crossing 6823427 (124 at ff 1.32 V -40 C)
    * - full scale within 0.5 LSB after power-up
-     - supplies and IREF ramped in 100 ns, CLK low, code 255
-     - 3.58
-     - 3.85
-     - 4.03
+     - VDD, VDDD and IREF ramped in 100 ns, IREF from a PMOS mirror, CLK
+       low, code 255, RANGE = 1 / RANGE = 0
+     - 2.90
+     - 3.32 / 3.20
+     - 3.83
      - us
-     - extracted array
+     - core; CI power-up bench, three corners
+   * - VDD minus the IREF pin from 200 ns after the ramp
+     - the same
+     - 0.281
+     - 0.446 / 0.641
+     -
+     - V
+     - the same; the project's row holds it at 0.25 V or more
+   * - full scale within 0.5 LSB after power-up, ideal IREF
+     - supplies and IREF ramped in 100 ns, CLK low, code 255
+     - 2.94
+     - 3.12
+     - 4.34
+     - us
+     - extracted array; CI recovery bench, three corners (3.41 at most);
+       crossing 6823427 (4.34 at ff 1.32 V -40 C)
    * - full scale within 0.5 LSB after a change of RANGE
      - 1 to 0, CLK low, code 255
-     - 3.09
-     - 3.36
-     - 3.70
+     - 3.10
+     - 3.38
+     - 3.75
      - us
-     - extracted array
+     - extracted array; CI recovery bench, three corners
 
 The output noise at code 255 misses the stretch goal of 40 pA/rtHz that the
 project set for it (``noise_fullscale`` in ``signoff/pending``), because the
 noise of the bias filter's resistor and of the mirror reaches the output whole
-at full scale. The noise
-of a clocked circuit cannot be simulated in ngspice, whose devices are silent
-in transient, so every noise figure is an estimate from .noise with the code
-held and the latches transparent.
+at full scale. The noise of a clocked circuit cannot be simulated in ngspice,
+whose devices are silent in transient, so every noise figure is an estimate
+from .noise with the code held and the latches transparent. The low-range
+spur of the period averages is the third harmonic (bin 21) at every corner,
+and the largest, at slow_cold in the low range, is where the charge left
+after neutralization counts four times more in LSB than in the high range.
 
 Power
 ~~~~~
@@ -332,22 +413,27 @@ Power
    * - parameter
      - conditions
      - typ
+     - max
      - unit
-     - source
+     - source and runs
    * - VDD power, RANGE = 1
      - 200 MS/s, every latch toggling each period, output current, latches,
-       clock buffer and bias, typical only (specification: at most 6.5 mW)
-     - 3.117
+       clock buffer and bias (specification: at most 6.5 mW at typical)
+     - 3.698
+     - 4.286
      - mW
-     - whole circuit
+     - whole circuit; CI, typical and fast_hot
    * - VDD power, RANGE = 0
-     - the same (specification: at most 2.6 mW)
-     - 1.281
+     - the same (specification: at most 2.6 mW at typical)
+     - 1.861
+     - 2.263
      - mW
-     - whole circuit
+     - the same
 
-The decoder's power on VDDD is not included, and was not simulated, because
-the decoder runs in Icarus during the whole-circuit runs.
+The maximum is the fast_hot corner, where the supply is highest and the
+latches draw the most. The decoder's power on VDDD is not included, and was
+not simulated, because the decoder runs in Icarus during the whole-circuit
+runs.
 
 Model agreement
 ~~~~~~~~~~~~~~~
@@ -362,28 +448,38 @@ Model agreement
      - unit
    * - INL from a 1 % linear gradient edge to edge
      - every direction and sign, specification below 0.05
-     - 0.0199
-     - 0.0199
+     - 0.0198
+     - 0.0203
      - LSB
    * - INL under a 1 % centre-to-corner bowl, over that of row-by-row order
      - specification at most 0.6
-     - 0.2025
-     - 0.2025
+     - 0.2030
+     - 0.2051
      -
    * - model full scale against the transistors'
      - both ranges, specification within 0.5
-     - 4.5e-5
-     - 4.5e-5
+     - 4.8e-5
+     - 5.1e-5
      - %
    * - model INL against the transistors'
      - both ranges, nominal and 3 mismatch samples, specification within 0.3
-     - 5.9e-5
-     - 1.8e-4
+     - 6.2e-5
+     - 9.3e-5
+     - LSB
+   * - period-averaged output against the latch-driven core's
+     - 18 codes (full-scale steps, major carries, sine samples), RANGE = 1 /
+       RANGE = 0, project limit 0.5
+     - 0.199 / 0.284
+     - 0.421
      - LSB
 
-The model takes its parameters from transistor sweeps of the extracted array
-and switches at the same corner and sample, and is compared there with a DC
-sweep of every code on those transistors.
+The model takes its DC parameters from transistor sweeps of the extracted
+array and switches at the same corner and sample, and its timing from the
+latch-driven core (clock buffer, latches, switches on the extracted array)
+in each range. Figures from CI at the three corners, with 3 mismatch samples
+at each for the DC rows (the gradient and bowl figures of the samples
+included). The timing agreement's maximum is slow_cold in the
+low range.
 
 Timing
 ------
@@ -394,7 +490,7 @@ latches are transparent while CLK is low, so the code taken at a rising edge
 moves the output at the falling edge half a period later. The decoder is
 timed by OpenROAD-flow-scripts at its slow and fast library corners with a
 5 % derate against the constraints below, with worst setup and hold slack of
-0.710 ns and 0.361 ns (flow run of the sign-off run on commit f047722).
+0.710 ns and 0.361 ns (flow run of CI on commit 8f038bf).
 
 .. list-table::
    :header-rows: 1
@@ -431,14 +527,15 @@ timed by OpenROAD-flow-scripts at its slow and fast library corners with a
      -
    * - output within 0.5 LSB after that falling edge, RANGE = 1
      -
-     - 1.483
+     - 1.53
      - ns
-     - full-scale step, 50 ohm and 2 pF, extracted array
+     - full-scale step, 50 ohm and 2 pF, extracted array (CI 1.346 at most;
+       crossing 6823427 at ss 1.08 V 85 C)
    * - output within 0.5 LSB after that falling edge, RANGE = 0
      -
-     - 1.791
+     - 1.90
      - ns
-     - the same
+     - the same (CI 1.674 at most; crossing 6823427)
 
 The setup and hold windows are the ones that the decoder was built and timed
 against, not the least that it needs.
@@ -447,7 +544,7 @@ Typical performance
 -------------------
 
 The plots are drawn by ``huesteer/plots.py`` (``make datasheet``) from the
-records of the whole sign-off run on commit f047722, and the layout by
+records of CI on commit 8f038bf, and the layout by
 ``layout/render.py`` from the GDS that ``make layout`` builds.
 
 .. image:: datasheet_inl_dnl_high.png
@@ -468,7 +565,8 @@ each output, extracted array, and the error against the final value with the
 .. image:: datasheet_settling_low.png
 
 The same in the low range, where the neutralized gate feedthrough and the
-settling of the load show four times larger in LSB.
+settling of the load show four times larger in LSB. The output overshoots by
+about 7 mV, 14 % of the step, before it settles, which no row judges.
 
 .. image:: datasheet_noise.png
 
@@ -480,7 +578,8 @@ held.
 
 Output spectrum of the real-number model at typical, 1024 samples of a
 full-scale tone at 24.8 MHz, parameters from the extracted array. The largest
-spur lies at 80.3 MHz (bin 411).
+spur lies at 11.1 MHz (bin 57), and an ideal 8-bit quantizer reads 65.8 dB
+on the same record.
 
 .. image:: array_layout.png
 
@@ -549,8 +648,8 @@ Code-dependent noise
 The noise of the bias reaches the output in proportion to the difference of
 the currents on IOUTP and IOUTN, so at mid-scale it cancels and at full scale
 it passes whole. At 100 kHz the output noise is 20 pA/rtHz at code 128 and
-259 pA/rtHz at code 255 in the high range (110 pA/rtHz in the low range), at
-typical. The 8-bit quantization floor of the differential output, spread over
+259 pA/rtHz at code 255 in the high range (109 pA/rtHz in the low range), at
+typical (CI on commit 8f038bf). The 8-bit quantization floor of the differential output, spread over
 the first Nyquist zone at 200 MS/s, is 2 I_LSB / sqrt(12 x 100 MHz), which is
 451 pA/rtHz in the high range and 113 pA/rtHz in the low range. A full-scale
 sine carries on average half the code-255 noise power, so at 100 kHz it

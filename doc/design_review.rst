@@ -331,7 +331,10 @@ or run that covers it.
        transistor sequence.
      - minor
      - The transistor sequence runs on the model bench's nominal runs only,
-       and CI is held near 220 CPU minutes.
+       with a 100 ps step limit, and the held codes left the dac bench, whose
+       full scale is taken from the sine's own samples at 255 and 0. Not yet
+       met: CI took 73.1 minutes and 308 CPU minutes on commit
+       8f038bf, over its aim.
      - CPU table in the verification document
    * - P10
      - The carry 15 to 16 cancels its switched widths like 127 to 128.

@@ -256,73 +256,84 @@ The transistor sweep of 30 samples (below) gives a low-range INL at
 slow_cold of mean 0.264 and sigma 0.090 LSB, so a mean plus three sigma of
 0.534 LSB, close to the model's 0.517 LSB.
 
-Power-up with CLK high
-----------------------
+Power-up
+--------
 
-``make powerup`` ran the power-up bench on commit 5df1860 at the three
-corners in both ranges, without mismatch. The latches powered up holding
-four different codes, and every run reached code 128 at the first falling
-edge. A 100 ns ramp, as in the recovery bench, stopped at slow_cold in the
-low range with a time step too small at the IREF node, so the bench ramps in
-1 us.
+The power-up bench runs in CI at every corner in both ranges (rows
+``powerup`` and ``iref_compliance``). Its IREF comes from a PMOS mirror on
+VDD, which cannot lift the pin above VDD, so a bias that takes no current
+during the ramp shows as a pin held near VDD rather than as a slow recovery.
+The same bench was run once on the bias of commit e07a7ab, whose reference
+cascodes took their gate behind the VBC filter, from a copy of the tree with
+only that bias in place (run ``build/work/bias/unrepaired``). It misses
+``iref_compliance`` at slow_cold in the high range and meets ``powerup``
+everywhere.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - range
-     - output while CLK is high
-     - at the end
-     - within 0.5 LSB after the falling edge
+     - recovery, bias of e07a7ab (us)
+     - VDD minus IREF from 300 ns, bias of e07a7ab (V)
+     - recovery, 8f038bf (us)
+     - VDD minus IREF from 300 ns, 8f038bf (V)
    * - typical
      - high
-     - -254.37 LSB (code 0)
-     - 0.998 LSB
-     - 1.03 ns
+     - 4.07
+     - 0.349
+     - 3.32
+     - 0.446
    * - typical
      - low
-     - -1.00 LSB (code 127)
-     - 1.003 LSB
-     - 1.04 ns
+     - 3.30
+     - 0.534
+     - 3.20
+     - 0.641
    * - slow_cold
      - high
-     - -253.31 LSB (code 0)
-     - 0.993 LSB
-     - 1.43 ns
+     - 4.66
+     - 0.094
+     - 3.83
+     - 0.281
    * - slow_cold
      - low
-     - 254.96 LSB (code 255)
-     - 1.000 LSB
-     - 1.72 ns
+     - 3.76
+     - 0.346
+     - 3.56
+     - 0.444
    * - fast_hot
      - high
-     - 1.00 LSB (code 128)
-     - 1.000 LSB
-     - 0 ns
+     - 3.67
+     - 0.487
+     - 3.04
+     - 0.613
    * - fast_hot
      - low
-     - 1.01 LSB (code 128)
-     - 1.009 LSB
-     - 0 ns
+     - 2.94
+     - 0.746
+     - 2.90
+     - 0.840
+
+An earlier bench ramped VDD, VDDD and IREF in 1 us with CLK high and RST_N
+low and let CLK fall at 10 us (``make powerup`` on commit 5df1860). The
+latches powered up holding four different codes (0, 127, 128 and 255 over the
+corners and ranges), and every run reached code 128 within 1.72 ns of the
+first falling edge. That bench was replaced by the one above and was not run
+on the changed latches and bias.
 
 CPU time
 --------
 
-The times below are the wall times of each simulation in the whole sign-off
-run ``make signoff`` on commit f047722, with up to eight simulations sharing
-eight cores, so a run alone is faster (the model bench took 76 s alone at
-typical against 55 to 95 s here). The run took 24.0 minutes and 149 CPU
-minutes: about 15 s for ``signoff/array.toml``, and for ``signoff/huesteer.toml``
-17.3 minutes of spec check and 6.4 minutes of planted faults. The dac bench's
-six runs start about 7 minutes into the spec check, after the rows that the
-specification lists first, and take 7 to 9 minutes, and the glitch runs end
-the check at 17 minutes. The planted
-faults run side by side with two simulations each, and the diode finger's
-30 fullscale runs take the longest. The
-clean-clone ``.ci/run`` on commit 55a6fb3 (empty HOME, eight cores), which
-installs its packages, builds everything, runs the pytest cases and this
-whole sign-off, took 24.4 minutes and 151 CPU minutes, and ended in SIGNOFF
-PASS for both configurations, within its 30-minute aim.
+The times below are the wall times of each simulation in the clean-clone CI
+run (``.ci/run``, empty HOME, eight cores) on commit 8f038bf, with up to eight
+simulations sharing eight cores. Each simulation runs on one thread, so its
+wall time is close to its CPU time; the make sim run of the same commit ran
+beside the spec check for its last 15 minutes. The run took 73.1 minutes
+and 308 CPU minutes: the builds and the pytest cases about 2 minutes,
+``signoff/array.toml`` about 15 s, and for ``signoff/huesteer.toml`` 47.8
+minutes of spec check and 23.8 minutes of planted faults. It ended in
+SIGNOFF PASS for both configurations.
 
 .. list-table::
    :header-rows: 1
@@ -333,59 +344,63 @@ PASS for both configurations, within its 30-minute aim.
      - all runs
    * - linearity
      - 60
-     - 13 to 26 s
-     - 19.9 min
+     - 13 to 27 s
+     - 19.6 min
    * - fullscale
      - 30
      - 16 to 33 s
-     - 12.7 min
+     - 12.6 min
    * - settling
      - 6
-     - 105 to 118 s
-     - 11.1 min
+     - 112 to 132 s
+     - 12.4 min
    * - noise
      - 6
-     - 14 to 32 s
+     - 17 to 30 s
      - 2.2 min
    * - recovery
      - 3
-     - 44 to 56 s
+     - 45 to 52 s
      - 2.4 min
-   * - headroom
-     - 8
-     - 1 s
-     - 0.1 min
-   * - power
-     - 2
-     - 233 to 234 s
-     - 7.8 min
-   * - dac, 32-sample sine
+   * - headroom, three IREF values
+     - 24
+     - 1 to 3 s
+     - 0.6 min
+   * - power, typical and fast_hot
+     - 4
+     - 246 to 267 s
+     - 17.1 min
+   * - dac, 64-sample sine
      - 6
-     - 438 to 521 s
-     - 48.8 min
+     - 850 to 963 s
+     - 91.7 min
    * - glitch
      - 6
-     - 102 to 113 s
-     - 10.8 min
-   * - model (3 nominal, 9 mismatch)
+     - 187 to 1398 s
+     - 39.4 min
+   * - powerup
+     - 6
+     - 19 to 26 s
+     - 2.4 min
+   * - model (3 nominal with the core sequence, 9 mismatch)
      - 12
-     - 55 to 95 s
-     - 14.3 min
+     - 66 to 784 s
+     - 49.8 min
    * - decoder and flow
      - 2
-     - 2 s and 84 s
-     - 1.4 min
+     - 3 s and 77 s
+     - 1.3 min
    * - planted faults of huesteer.toml
-     - 3
+     - 4
      -
-     - 6.4 min wall
-   * - signoff/array.toml whole (DRC, LVS, extraction, map, two faults)
-     - 1
-     - about 15 s
-     -
+     - 23.8 min wall
 
-Outside CI, ``make powerup`` (six runs) took 57 s on six cores and 3.8 CPU
-minutes, ``make longrun`` 14.0 minutes and 18 CPU minutes.
+The glitch run at fast_hot in the low range took 1398 s against 187 to 203 s
+at the other corners, with about as many time points, since the neutralizing
+devices were widened to 0.6 of the switch. It starts last and sets the end of
+the spec check. The floorplan fault reruns the model bench at the three
+corners, two at a time, and sets the end of the faults. Before these changes
+the clean-clone CI on commit 55a6fb3 took 24.4 minutes and 151 CPU minutes.
 
 Crossing corners
 ----------------

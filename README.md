@@ -44,61 +44,72 @@ output.
 
 ## Results
 
-The figures below come from `make signoff` (`signoff run` whole on
-`signoff/array.toml` and `signoff/huesteer.toml`) on commit f047722
-(2026-12-22) on this machine, which ended in SIGNOFF PASS for both. Every
-bench that holds the unit array simulates the capacitance-only extraction of
-the drawn array, and every other block is its SPICE schematic (the headroom
-bench holds the schematic unit). The whole circuit is the extracted core with
-the decoder in Icarus. The model rows come from the real-number model, whose
-parameters are transistor sweeps of the extracted array and switches at the
-same corner. The corners are typical (tt, 1.2 V, 25 C), slow_cold (ss,
-1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs).
-Linearity, the range ratio and the model's INL agreement are the worst of
-their fixed-seed mismatch samples at each corner (10, 10 and 3). The
-datasheet, `doc/datasheet.rst`, gives every figure as min, typical and max.
+The figures below come from the whole sign-off run of the clean-clone CI
+(`.ci/run`, which calls `make check`) on commit 8f038bf (2026-12-22) on this
+machine. Every bench that holds the unit array simulates the
+capacitance-only extraction of the drawn array, and every other block is its
+SPICE schematic (the headroom bench holds the schematic unit and latches).
+The whole circuit is the extracted core with the decoder in Icarus. The model
+rows come from the real-number model, whose parameters are transistor sweeps
+of the extracted array and switches and a code sequence through the
+latch-driven core at the same corner. The corners are typical (tt, 1.2 V,
+25 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V,
+85 C, passives bcs). Linearity, the range ratio and the model's INL agreement
+are the worst of their fixed-seed mismatch samples at each corner (10, 10
+and 3). The datasheet, `doc/datasheet.rst`, gives every figure as min,
+typical and max over the CI corners and the crossing and mismatch runs that
+exist, each with its run.
 
-| row | specification | typical | worst corner | source |
+| row | limit | typical | worst corner | source |
 |---|---|---|---|---|
-| DNL, high / low range | at most 0.7 LSB | 0.149 / 0.240 LSB | 0.291 LSB (slow_cold, low) | extracted array, mismatch |
-| INL, high / low range | at most 1.0 LSB | 0.211 / 0.344 LSB | 0.412 LSB (slow_cold, low) | extracted array, mismatch |
-| full-scale settling to 0.5 LSB from the falling CLK edge, 2 pF, high range | at most 3.5 ns | 1.07 ns | 1.48 ns (slow_cold) | extracted array |
-| the same, low range (project row) | at most 3.5 ns | 1.47 ns | 1.79 ns (slow_cold) | extracted array |
-| output noise at 100 kHz, code 128 | at most 40 pA/rtHz | 19.9 pA/rtHz | 20.4 pA/rtHz (slow_cold) | extracted array, estimate from .noise with the code held |
+| DNL, high / low range | at most 0.7 LSB | 0.086 / 0.142 LSB (median of 10) | 0.347 LSB (slow_cold, low) | extracted array, mismatch |
+| INL, high / low range | at most 1.0 LSB | 0.111 / 0.182 LSB (median of 10) | 0.464 LSB (slow_cold, low) | extracted array, mismatch |
+| full-scale settling to 0.5 LSB from the falling CLK edge, 2 pF, high range | at most 3.5 ns | 1.02 ns | 1.35 ns (slow_cold) | extracted array |
+| the same, low range (project row) | at most 3.5 ns | 1.41 ns | 1.67 ns (slow_cold) | extracted array |
+| wrong-way peak of a full-scale step over the step, both ranges (project row) | at most 25 % | 0.48 / 1.32 % | 1.96 % (slow_cold, low) | extracted array |
+| output noise at 100 kHz, code 128 | at most 40 pA/rtHz | 19.9 pA/rtHz | 20.3 pA/rtHz (slow_cold) | extracted array, estimate from .noise with the code held |
 | output noise at 10 MHz (stretch) | 15 pA/rtHz | 13.4 pA/rtHz | 13.7 pA/rtHz (fast_hot) | the same |
-| output noise at 100 kHz, code 255, high / low (stretch, project row) | 40 pA/rtHz | 259 / 110 pA/rtHz, missed | 281 pA/rtHz (slow_cold, high) | the same |
-| high over low full scale | 3.92 to 4.08 | 3.966 to 3.998 | 3.952 (fast_hot) | extracted array, mismatch |
-| supply power, high range | at most 6.5 mW | 3.12 mW | | whole circuit |
-| supply power, low range | at most 2.6 mW | 1.28 mW | | whole circuit |
-| full-scale current against 255/256 of 32 or 8 IREF, high / low | at most 2% | 0.249 / 0.330% | | whole circuit |
-| differential full scale at codes 255 and 0, high / low | at most 2% | 0.249 / 0.330% | | whole circuit |
-| largest error against the endpoint line, coherent sine | at most 0.5 LSB | 0.0090 LSB | 0.0096 LSB (fast_hot, high) | whole circuit, no mismatch |
-| lowest vds - vdsat of a unit source or cascode at code 255 (project row) | at least 0 mV | 101.8 / 78.6 mV | 27.4 mV (slow_cold, low); 21.7 mV at ss, 1.08 V, 85 C, high | schematic unit |
-| deepest common-node dip in a full-scale step | at most 50 mV | 25.8 mV | 27.3 mV (fast_hot, high) | extracted array |
-| DC differential current at code 128 / 255, noise bench | 0.95 to 1.05 / 242 to 268 LSB | 0.997 / 254.4 LSB | 0.993 (slow_cold) / 257.4 LSB (fast_hot, low) | extracted array |
-| recovery after power-up and a RANGE change | at most 20 us | 3.85 us | 4.03 us (slow_cold) | extracted array |
+| output noise at 100 kHz, code 255, high / low (stretch, project row) | 40 pA/rtHz | 259 / 109 pA/rtHz, missed | 279 pA/rtHz (slow_cold, high) | the same |
+| high over low full scale | 3.92 to 4.08 | 4.014 (median of 10) | 3.985 (fast_hot) to 4.037 (slow_cold) | extracted array, mismatch |
+| supply power, high range | at most 6.5 mW | 3.70 mW | 4.29 mW (fast_hot, project row) | whole circuit |
+| supply power, low range | at most 2.6 mW | 1.86 mW | 2.26 mW (fast_hot, project row) | whole circuit |
+| full-scale current against 255/256 of 32 or 8 IREF, high / low | at most 2% | 0.264 / 0.559% | | whole circuit |
+| differential full scale at codes 255 and 0, high / low | at most 2% | 0.264 / 0.560% | | whole circuit |
+| largest error against the endpoint line, coherent sine | at most 0.5 LSB | 0.0138 LSB | 0.0145 LSB (slow_cold, high) | whole circuit, no mismatch |
+| largest spur of the period averages, 64-sample sine at bin 7, high / low (project row) | at most -66 dBc | -74.6 / -72.7 dBc | -67.4 dBc (slow_cold, low) | whole circuit, no mismatch |
+| lowest vds - vdsat of a unit source or cascode at code 255, IREF 50 to 75 uA (project row) | at least 0 mV | 65.5 / 82.9 mV at 62.5 uA | 6.4 mV (slow_cold, low, 50 uA); 6.6 mV at ss, 1.08 V, 85 C, high, 75 uA | schematic unit and latches |
+| deepest common-node dip in a full-scale step | at most 50 mV | 28.4 mV | 30.7 mV (fast_hot, high) | extracted array |
+| DC differential current at code 128 / 255, noise bench | 0.95 to 1.05 / 242 to 268 LSB | 0.997 / 254.3 LSB | 0.993 (slow_cold) / 252.3 LSB (slow_cold, low) | extracted array |
+| recovery after power-up and a RANGE change, ideal IREF | at most 20 us | 3.12 / 3.38 us | 3.75 us (slow_cold) | extracted array |
+| recovery after a 100 ns power-up, IREF from a PMOS mirror (project row) | at most 20 us | 3.32 / 3.20 us | 3.83 us (slow_cold, high) | extracted array |
+| VDD minus the IREF pin from 200 ns after that ramp (project row) | at least 0.25 V | 0.446 / 0.641 V | 0.281 V (slow_cold, high) | extracted array |
 | decoder bench mismatches and unknown outputs after reset | 0 | 0 and 0 | | Icarus |
 | decoder flow: violations, slack slow / fast at 5% derate | 0, at least 0 ns | 0, 0.710 / 0.361 ns | | routed, OpenROAD |
 | array: DRC errors, LVS, unit-to-source map differences | 0, match, 0 | 0, match, 0 | | drawn layout |
-| glitch impulse at 127 to 128, 63 to 64 and back, high / low (project row) | at most 1 pV s | 0.458 / 0.042 pV s | 0.627 pV s (slow_cold, high) | extracted array |
-| INL from a 1% linear gradient, every direction and sign | below 0.05 LSB | 0.0199 LSB | 0.0199 LSB | model |
-| bowl INL over row-by-row order's, 1% centre to corner | at most 0.6 | 0.2025 | 0.2025 | model |
-| model full scale against the transistors' | within 0.5% | 4.5e-5 % | 4.5e-5 % (typical) | model and extracted array |
-| model INL against the transistors' | within 0.3 LSB | 5.9e-5 LSB | 1.8e-4 LSB (fast_hot, mismatch) | model and extracted array |
-| SFDR, full-scale tone at 24.8 MHz, 1024 samples (stretch) | at least 58 dB | 65.9 dB | 64.6 dB (fast_hot) | model |
+| glitch impulse at 127 to 128, 63 to 64 and back, high / low (project row) | at most 1 pV s | 0.454 / 0.171 pV s | 0.516 pV s (slow_cold, high) | extracted array |
+| glitch impulse at 0 to 16 and 16 to 32 against the step through the load's pole (project row) | at most 1 pV s | 0.181 / 0.266 pV s | 0.287 pV s (fast_hot, low) | extracted array |
+| INL from a 1% linear gradient, every direction and sign | below 0.05 LSB | 0.0198 LSB | 0.0203 LSB (slow_cold, mismatch) | model |
+| bowl INL over row-by-row order's, 1% centre to corner | at most 0.6 | 0.2030 | 0.2051 (slow_cold, mismatch) | model |
+| model full scale against the transistors' | within 0.5% | 4.8e-5 % | 5.1e-5 % (slow_cold, mismatch) | model and extracted array |
+| model INL against the transistors' | within 0.3 LSB | 6.2e-5 LSB | 9.3e-5 LSB (fast_hot, mismatch) | model and extracted array |
+| model's period-averaged output against the latch-driven core's, high / low (project row) | at most 0.5 LSB | 0.199 / 0.284 LSB | 0.421 LSB (slow_cold, low) | model and extracted array |
+| SFDR, full-scale tone at 24.8 MHz, 1024 samples (stretch) | at least 58 dB | 66.2 dB (ideal quantizer 65.8 dB) | 65.9 dB (slow_cold) | model |
 
-The full-scale current moves with VDD by 0.12 %/V in the high range and
--0.36 %/V in the low range at typical, and by at most 0.28 %/V (high) and
--1.84 %/V (low) at the other corners and at ss, 1.08 V, 85 C (headroom bench,
-bias with one cell of each weight). The crossing corners and a 30-sample
-mismatch sweep, run outside CI, are recorded in `doc/verification.rst`.
+The full-scale current moves with VDD by 1.37 %/V in the high range and
+1.15 %/V in the low range at typical, and by at most 2.34 %/V over the corners
+and the IREF range (headroom bench, bias with one cell of each weight). The
+crossing corners and a 30-sample mismatch sweep, run outside CI on commit
+6823427 before the switch drive and bias were changed, are recorded in
+`doc/verification.rst`; they are rerun once the switch row and the bias are
+drawn.
 
 Every row, cell and fault of the specification is built. The pending list,
 `signoff/pending`, holds only the unmet stretch row for noise at code 255,
 which gates nothing. The planted faults (a low-range diode finger left open,
 two decoder column lines swapped, the Q-squared order replaced by row-by-row
-order in the floorplan, a unit's drain strapped to the neighbouring source,
-two units of different sources swapped in the layout) are all caught.
+order in the floorplan, the switch pairs' neutralizing devices tied to their
+own outputs, a unit's drain strapped to the neighbouring source, two units of
+different sources swapped in the layout) are all caught.
 
 ## Unit array
 
@@ -139,12 +150,31 @@ they equal the committed ones), `make test`, `make layout` (the array's GDS in
 `doc/verification.rst`: `make mismatch` (low-range linearity and the range
 ratio over 30 fixed-seed samples at each corner), `make crossing` (each
 block's shortest bench at the crossing corners of
-`signoff/crossing/corners.toml`) and `make longrun` (the real-number model over
-200 fixed seeds at each corner, with the unit's sigma from its own mismatch
-runs), and `make powerup` (power-up with CLK held high at each corner, for the
-datasheet's application notes). `make datasheet` redraws the datasheet's plots
+`signoff/crossing/corners.toml`, and the settling, glitch and dac benches at
+the two split-supply corners, VDD and VDDD apart) and `make longrun` (the
+real-number model over 200 fixed seeds at each corner, with the unit's sigma
+from its own mismatch runs). `make powerup` runs the power-up rows alone at
+every corner in both ranges. `make datasheet` redraws the datasheet's plots
 from the records of the last whole `signoff run` (`huesteer/plots.py`) and the
 picture of the drawn array (`layout/render.py`).
+
+`make sim` took 15.0 minutes and 29.6 CPU minutes on a clean clone of commit
+8f038bf, with the two dac runs side by side. The clean-clone CI of that
+commit took 73.1 minutes and 308 CPU minutes on eight cores, over the
+30 minutes that the specification aims at and over the 50 minutes planned
+for the rows beyond it. The spec check took 47.8 minutes and the planted
+faults 23.8 minutes. Bench by bench, the CPU minutes of the spec check
+were: the dac bench's six 64-sample sines 91.7, the model bench 49.8 (a
+nominal run, with the latch-driven core's sequence in both ranges, 11 to 13
+minutes, a mismatch run about 1.2), the glitch bench 39.4, of which its run
+at fast_hot in the low range took 23.3 (ngspice needs about six times the
+time of the other corners there since the neutralizers were widened),
+linearity 19.6, power 17.1, fullscale 12.6, settling 12.4 and the rest 10.
+The locked rows run first and signoff submits runs in row order, so the dac
+and glitch runs cannot be started first from the project's files, and the
+glitch run at fast_hot in the low range, which starts last, sets the end of
+the spec check. Among the faults the floorplan fault reruns the model bench
+at the three corners, two at a time.
 
 ## Layout of the repository
 
