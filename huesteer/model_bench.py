@@ -23,6 +23,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from huesteer import floorplan, measure  # noqa: E402
+from huesteer.posts import cell_on  # noqa: E402
 
 CELLS = 20
 LOAD = 50.0
@@ -80,11 +81,6 @@ def switch_sizes(core=ROOT / "circuits" / "core.spice"):
     if sorted(sizes) != list(range(CELLS)):
         raise ValueError(f"{core}: switches found for cells {sorted(sizes)}, expected 0 to 19")
     return [sizes[k] for k in range(CELLS)]
-
-
-def cell_on(code):
-    msb, isb = code >> 4, (code >> 2) & 3
-    return [msb > k for k in range(15)] + [isb > k for k in range(3)] + [bool(code & 2), bool(code & 1)]
 
 
 def _integer_state(cell, n):

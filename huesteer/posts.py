@@ -21,8 +21,8 @@ RECORD_END = 100e-6
 LOAD = 50.0
 
 GLITCH_AVERAGE = 1e-9
-# the benches' load on each output, 50 ohm and 2 pF
-LOAD_TAU = 50 * 2e-12
+# pole of the benches' load on each output, 50 ohm and 2 pF
+LOAD_TAU = LOAD * 2e-12
 MSB_WEIGHT = 16
 MSB_CELLS = 15
 CELLS = 20
