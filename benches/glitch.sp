@@ -2,6 +2,11 @@ huesteer glitch impulse at the major carries, 2 pF and 50 ohm on each output
 .include benches/codelines.spice
 .include circuits/core.spice
 
+* KLU solves the matrix: with this ngspice's default, Sparse 1.3, the run at
+* fast_hot in the low range spent 77 times the factor time (design note Matrix
+* solver of the whole core), and KLU printed the same figures there.
+.option klu
+
 * supplies and reference
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}

@@ -38,11 +38,13 @@ CORE = ROOT / "circuits" / "core.spice"
 # ampere for each group
 GROUPS = {"msb": range(0, 15), "isb": range(15, 18), "bin": range(18, 20)}
 # latch-driven core in time: each group's own steps up and down, then the
-# sequence the model is judged on (full-scale steps, the major carries and a
-# sine at fs / 8); the first code is the operating point's
+# sequence the model is judged on (full-scale steps, the major carries and
+# the steps out of and into mid-scale that a sine at fs / 8 takes, where the
+# model was furthest from the transistors); the first code is the operating
+# point's. Each period costs about 13 s of CPU in each range
+# (design note Model timing from the latch-driven core, CPU time).
 CALIBRATION = [0, 240, 252, 255, 252, 240, 0]
-CALIBRATION_GROUPS = ["msb", "isb", "bin", "bin", "isb", "msb"]
-CHECK = [255, 0, 255, 127, 128, 127, 63, 64, 63, 128, 218, 255, 218, 128, 37, 0, 37, 128]
+CHECK = [255, 0, 127, 128, 127, 63, 64, 128, 218, 128, 37, 128]
 SEQUENCE = CALIBRATION + CHECK
 LINE_LAUNCH = 0.5e-9
 # largest time step of the core sequence; the 20 ps print step as the limit took a third more CPU
@@ -139,6 +141,26 @@ def core_lines(core=CORE):
 def sequence_stop(codes):
     """End of the last code's period, the falling clock edge after it."""
     return len(codes) * PERIOD + PERIOD / 2 + 0.1e-9
+
+
+def without_shorted_devices(text):
+    """The netlist less each MOS device whose drain, gate, source and bulk are
+    one net, as LVS drops them: such a device carries no current and moves no
+    charge. The drawn array's dummy ring is 360 of them, about a sixth of the
+    core sequence's CPU. Returns the text and the number dropped."""
+    kept, dropped, skipping = [], 0, False
+    for line in text.splitlines():
+        if skipping and line.startswith("+"):
+            continue
+        tokens = line.split()
+        skipping = (len(tokens) >= 6 and tokens[0][0] in "XxMm"
+                    and re.fullmatch(r"sg13_(lv|hv)_[np]mos", tokens[5], re.IGNORECASE) is not None
+                    and len({node.lower() for node in tokens[1:5]}) == 1)
+        if skipping:
+            dropped += 1
+        else:
+            kept.append(line)
+    return "\n".join(kept) + "\n", dropped
 
 
 def dynamic_deck(header, netlist, vdd, codes=SEQUENCE):
@@ -449,11 +471,24 @@ def check_senses(record, currents):
             raise ValueError(f"cell {k}: {found:.4g} A through its sense source, {currents[k]:.4g} A in the sweep")
 
 
-def fit_core(record, currents, codes=CALIBRATION, groups=CALIBRATION_GROUPS):
+def group_shares(before, after, currents):
+    """Each group's share of the current that a step from code before to code
+    after moves, all cells of a calibration step moving the same way."""
+    moved = np.array(cell_on(after), dtype=float) - np.array(cell_on(before), dtype=float)
+    if np.any(moved > 0) and np.any(moved < 0):
+        raise ValueError(f"calibration step {before} to {after} turns cells both on and off")
+    parts = np.array([moved[list(cells)] @ currents[list(cells)] for cells in GROUPS.values()])
+    if not np.any(parts):
+        raise ValueError(f"calibration step {before} to {after} moves no cell")
+    return parts / parts.sum()
+
+
+def fit_core(record, currents, codes=CALIBRATION):
     """Load pole and each group's timing from the calibration steps, each
     step fitted in shape and, exactly where the fit allows, in area, which is
-    what a period average sees. Cells take their group's delay shifted by
-    their own gate crossing."""
+    what a period average sees. A step that moves several groups is their sum,
+    shared by current. Cells take their group's delay shifted by their own
+    gate crossing."""
     check_senses(record, currents)
     grid = np.arange(0.0, FIT_WINDOW, FIT_STEP)
     steps = []
@@ -465,7 +500,7 @@ def fit_core(record, currents, codes=CALIBRATION, groups=CALIBRATION_GROUPS):
             raise ValueError(f"calibration step {codes[index - 1]} to {codes[index]}: the output did not move")
         area = record.mean(edge, following) * PERIOD - after * PERIOD
         shape = np.interp(edge + grid, record.time, record.difference) - before
-        steps.append((list(GROUPS).index(groups[index - 1]), after - before, area, shape))
+        steps.append((group_shares(codes[index - 1], codes[index], currents), after - before, area, shape))
 
     crossings = gate_delays(record, codes)
     names = list(GROUPS)
@@ -476,10 +511,16 @@ def fit_core(record, currents, codes=CALIBRATION, groups=CALIBRATION_GROUPS):
     def residual(x):
         parts = []
         rc = x[0] * 1e-12
-        for group, change, area, shape in steps:
-            delay, tau, charge = x[1 + 3 * group:4 + 3 * group] * 1e-12
-            parts.append(shape - change * step_response(grid, rc, delay, tau, charge))
-            parts.append([(change * (charge - delay - tau - rc) - area) / FIT_STEP])
+        for shares, change, area, shape in steps:
+            moved, short = np.zeros_like(grid), 0.0
+            for group, share in enumerate(shares):
+                if share == 0:
+                    continue
+                delay, tau, charge = x[1 + 3 * group:4 + 3 * group] * 1e-12
+                moved += share * step_response(grid, rc, delay, tau, charge)
+                short += share * (charge - delay - tau - rc)
+            parts.append(shape - change * moved)
+            parts.append([(change * short - area) / FIT_STEP])
         return np.concatenate(parts)
 
     lower = [10.0] + [0.0, 1.0, -2000.0] * len(names)
@@ -747,7 +788,9 @@ def main(argv=None):
         header, netlist = Path(args.header).resolve(), Path(args.netlist).resolve()
         (folder / "model.sp").write_text(deck(header, netlist, args.vdd, switch_sizes(), transient=nominal))
         if nominal:
-            (folder / "dynamic.sp").write_text(dynamic_deck(header, netlist, args.vdd))
+            cells, _ = without_shorted_devices(netlist.read_text())
+            (folder / "dynamic_cells.spice").write_text(cells)
+            (folder / "dynamic.sp").write_text(dynamic_deck(header, folder / "dynamic_cells.spice", args.vdd))
         result = subprocess.run(["ngspice", "-b", "model.sp"], cwd=folder, capture_output=True, text=True)
         (folder / "ngspice.log").write_text(result.stdout + result.stderr)
         if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted", result.stdout + result.stderr,

@@ -305,3 +305,24 @@ def test_unit_sigma_and_parameters(tmp_path):
     (tmp_path / "parameters_low.txt").write_text(text.rsplit("\n", 2)[0] + "\n")
     with pytest.raises(ValueError, match="unit table"):
         longrun.read_parameters(tmp_path / "parameters_low.txt")
+
+
+def test_shorted_devices_dropped():
+    text = "\n".join([
+        ".subckt array a vbn vss",
+        "X1 a vbn vss vss sg13_lv_nmos w=2.5u l=4u",
+        "X2 vss vss vss vss sg13_lv_nmos w=2.5u l=4u",
+        "+ pre_layout=0",
+        "X3 VSS vss Vss vss sg13_lv_pmos w=1u l=1u",
+        "X4 vss vss vss vss sg13_hv_nmos w=1u l=1u",
+        "X5 vss vss vss vss rppd w=1u l=1u",
+        "C1 a vss 1f",
+        "X6 a a a a sg13_lv_nmos w=1u l=1u",
+        "X7 a a a vss sg13_lv_nmos w=1u l=1u",
+        ".ends array",
+    ])
+    kept, dropped = model_bench.without_shorted_devices(text)
+    assert dropped == 4
+    assert kept.splitlines() == [".subckt array a vbn vss", "X1 a vbn vss vss sg13_lv_nmos w=2.5u l=4u",
+                                 "X5 vss vss vss vss rppd w=1u l=1u", "C1 a vss 1f",
+                                 "X7 a a a vss sg13_lv_nmos w=1u l=1u", ".ends array"]

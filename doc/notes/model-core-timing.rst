@@ -39,7 +39,7 @@ sweeps. A zero-volt source between each switch pair's common node and its
 cell's drain net is added by the bench's own deck, so every vector survives
 the drawn switch row. The code sequence opens with calibration steps that
 move one group at a time (codes 0, 240, 252, 255 and back), followed by the
-18 codes that are judged.
+codes that are judged (18 when this note was written, 12 since; see CPU).
 
 For each range the load pole and each group's delay, time constant and
 feedthrough charge per ampere are fitted to the calibration steps' first
@@ -102,12 +102,38 @@ interaction that a per-cell model cannot carry.
 CPU
 ---
 
-A nominal run takes 830 s of CPU at typical (849 s at slow_cold, 908 s at
-fast_hot), and a mismatch sample, which runs only the sweeps and the model,
-about 76 s. The sweeps take about 60 s and each range's 25 periods about
-380 s, because about 1000 PSP devices are solved at every point of a
-transient whose step is held at 20 ps. A transient step limit of 100 ps in
-place of 20 ps took 259 s instead of about 400 s for the high range and moved
-its period averages by at most 0.025 LSB. It is not applied: the same error
-in volts is four times larger in the low range's LSB, about 0.1 LSB, which
-the margin at slow_cold cannot spare.
+In the clean-clone CI on 8f038bf a nominal run took 11 to 13 minutes of CPU
+and a mismatch sample, which runs only the sweeps and the model, about 1.2.
+The sweeps take about a minute, the model about 20 s, and the core sequence
+the rest: about 13 s of CPU for each period in each range, with the
+transient step held at 100 ps at most (the 20 ps print step as the limit
+took a third more). The floorplan fault reruns the model bench at the three
+corners, two at a time, so a nominal run counts twice in the CI's wall time,
+which was 73 minutes against the 50 planned.
+
+Attempts, each at typical with ``signoff sim signoff/huesteer.toml model
+--corner typical --samples 0`` or its deck rerun by hand, on this machine:
+
+- ``reltol`` 1e-3 for the transient only: 380 s in place of 712 s, but the
+  MSB delay moved by 4 to 6 ps and ``model_dynamic_lsb`` from 0.284 to
+  0.306 LSB, a numerical error of the size of the margin. Not kept.
+- A calibration of one step up for each group and all groups down at once
+  (5 codes in place of 7): the ISB and binary groups' delay and time
+  constant were no longer determined (binary 27 and 213 ps in the high
+  range, against 264 and 77 ps). Not kept.
+- The judged codes cut from 18 to 12, first to a set of carries and large
+  swings that read 0.238 LSB against 0.284 LSB: the codes dropped had held
+  the largest differences, the steps out of and into mid-scale (128 to 218,
+  218 to 128, 128 to 37, -0.28, +0.24 and +0.23 LSB in the low range). The
+  12 codes kept are 255, 0, 127, 128, 127, 63, 64, 128, 218, 128, 37, 128:
+  both full-scale steps, the major carries and those three steps. They read
+  0.200 and 0.2846 LSB in the two ranges against 0.199 and 0.2843 LSB over
+  the 18, with the same fitted timing, and the nominal run took 574 s in
+  place of 689 s. Kept.
+- The core sequence's deck leaves out the devices whose four terminals are
+  one net, the 360 dummies of the drawn array, as LVS does. The high range's
+  sequence rerun by hand took 279 s against 331 s with the same 18,703
+  iterations and 4,163 time points, and the bench's figures were unchanged
+  (``model_dynamic_lsb`` 0.284616 LSB in both). Kept.
+- KLU as the matrix solver: 3 % faster on the whole run, but it moved the
+  DC sweeps' INL (design note Matrix solver of the whole core). Not kept.
