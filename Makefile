@@ -34,11 +34,16 @@ sim: rtl layout
 	$(SIGNOFF) sim signoff/huesteer.toml dac --corner typical --samples 0
 	$(SIGNOFF) sim signoff/huesteer.toml fullscale --corner typical --samples 0
 
-# every configuration runs whole, and the pending list is printed whatever the verdicts
+# every configuration runs whole, and the pending list is printed whatever the verdicts.
+# signoff gives each planted fault its run's cores over the number of faults: two of
+# eight for the four of huesteer.toml, which runs the floorplan fault's three model
+# runs in two rounds while the other faults have ended. Half as many runs again as
+# cores gives each fault three.
+SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
 signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config || status=1; \
+		echo "== signoff run -j $(SIGNOFF_JOBS) $$config"; \
+		$(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

@@ -127,9 +127,15 @@ def dac_control(stop_ns):
     ]
 
 
-def power_control(stop_ns):
+def power_window():
+    """Eight clock periods, rising edge to rising edge, from the period of the
+    fifth code on."""
     start = launch_ns(4) - LAUNCH_NS + 2 * PERIOD_NS
-    stop = start + 8 * PERIOD_NS
+    return start, start + 8 * PERIOD_NS
+
+
+def power_control(stop_ns):
+    start, stop = power_window()
     return [
         "save i(Vdd) v(vdd)",
         f"tran 0.1n {stop_ns:g}n",
@@ -144,8 +150,9 @@ def main():
     stop = sample_ns(len(codes) - 1) + 0.2
     (ROOT / "benches" / "dac.sp").write_text(
         deck("huesteer whole circuit at 200 MS/s, a coherent full-scale sine of 64 samples at bin 7", codes, stop, dac_control))
+    # the power deck ends with its window: the periods after it took a sixth of its CPU
     codes = power_codes()
-    stop = sample_ns(len(codes) - 1) + 0.2
+    stop = power_window()[1] + 0.2
     (ROOT / "benches" / "power.sp").write_text(
         deck("huesteer supply power at 200 MS/s, every latch toggling each period", codes, stop, power_control))
     print("wrote benches/dac.sp and benches/power.sp")

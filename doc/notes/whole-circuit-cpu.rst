@@ -45,3 +45,29 @@ the CPU plan names as the first cut. The six dac runs then took 13 to 15
 minutes each and 86 CPU minutes together (``signoff sim
 signoff/huesteer.toml dac``), and the function row still reads under 0.01 LSB
 at every corner.
+
+Third failure
+-------------
+
+With the latch-driven model sequence and the power-up bench in CI, the
+clean-clone CI on commit 8f038bf took 73.1 minutes against the 50 planned
+for the rows beyond the specification, and on commit 899d447 (KLU, a shorter
+model sequence) 51.7 minutes: 32.5 minutes of spec check and 16.8 minutes of
+planted faults, of which the floorplan fault's three model runs took 549,
+562 and 458 s two at a time.
+
+Third fix
+---------
+
+- The dac, power and glitch decks solve with KLU (design note Matrix solver
+  of the whole core).
+- The power deck ends with its measurement window at 80 ns in place of
+  97.6 ns. ``signoff sim signoff/huesteer.toml power --corner typical
+  --samples 0 --at high_range=1`` read 3.69844 mW as before, in 181 s of CPU
+  against 254 s.
+- ``make signoff`` runs half as many runs again as cores (``-j 12`` on
+  eight), because signoff gives each planted fault its run's cores over the
+  number of faults, two of eight for four faults, and the floorplan fault's
+  third model run waited for a core while six were idle. The dac and model
+  benches' time-outs are 60 minutes, since a run of either then takes about
+  one and a half times its CPU time.
