@@ -467,9 +467,11 @@ Model agreement
      - 9.3e-5
      - LSB
    * - period-averaged output against the latch-driven core's
-     - 18 codes (full-scale steps, major carries, sine samples), RANGE = 1 /
-       RANGE = 0, project limit 0.5
-     - 0.199 / 0.284
+     - 12 codes (full-scale steps, major carries, the steps out of and into
+       mid-scale of a sine at fs / 8), RANGE = 1 / RANGE = 0, project limit
+       0.5; clean-clone CI on commit 70569b2. Over the 18 codes of CI on
+       8f038bf: 0.199 / 0.284, at most 0.421
+     - 0.200 / 0.285
      - 0.421
      - LSB
 

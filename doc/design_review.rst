@@ -332,10 +332,16 @@ or run that covers it.
      - minor
      - The transistor sequence runs on the model bench's nominal runs only,
        with a 100 ps step limit, and the held codes left the dac bench, whose
-       full scale is taken from the sine's own samples at 255 and 0. Not yet
-       met: CI took 73.1 minutes and 308 CPU minutes on commit
-       8f038bf, over its aim.
-     - CPU table in the verification document
+       full scale is taken from the sine's own samples at 255 and 0. That
+       left CI at 73.1 minutes on commit 8f038bf. KLU in the transient-only
+       whole-core decks, 12 judged codes in place of 18 with the worst
+       steps kept, the array's shorted dummies left out of the core
+       sequence's deck, the power deck cut to its window and twelve runs at
+       a time on eight cores brought it to 42.0 minutes and 270 CPU minutes
+       on commit 70569b2, under the 50 planned.
+     - CPU table in the verification document; design notes Matrix solver
+       of the whole core, Model timing from the latch-driven core (CPU) and
+       CPU time of the whole-circuit benches
    * - P10
      - The carry 15 to 16 cancels its switched widths like 127 to 128.
      - minor

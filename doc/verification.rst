@@ -102,10 +102,12 @@ Benches
      - in one ngspice session: each cell's current against the output
        voltage at codes 255 and 0 in both ranges, all 256 codes in DC into
        50 ohm (half codes between them, which Newton needs), and in the
-       nominal run a 25-code sequence through the latch-driven core in both
-       ranges, whose first 7 codes give each group's delay, time constant
-       and feedthrough charge and whose last 18 (full-scale steps, the major
-       carries, sine samples) are compared with the model; then the
+       nominal run a 19-code sequence through the latch-driven core in both
+       ranges (the drawn array's 360 shorted dummies left out, as LVS does),
+       whose first 7 codes give each group's delay, time constant and
+       feedthrough charge and whose last 12 (full-scale steps, the major
+       carries, the steps out of and into mid-scale of a sine at fs / 8) are
+       compared with the model; then the
        model's DC sweeps with 1% gradients every 15 degrees, a 1% bowl on
        the drawn map and on the row-by-row baseline, and a 1024-sample sine
        of 127 periods in time
@@ -325,82 +327,116 @@ on the changed latches and bias.
 CPU time
 --------
 
-The times below are the wall times of each simulation in the clean-clone CI
-run (``.ci/run``, empty HOME, eight cores) on commit 8f038bf, with up to eight
-simulations sharing eight cores. Each simulation runs on one thread, so its
-wall time is close to its CPU time; the make sim run of the same commit ran
-beside the spec check for its last 15 minutes. The run took 73.1 minutes
-and 308 CPU minutes: the builds and the pytest cases about 2 minutes,
-``signoff/array.toml`` about 15 s, and for ``signoff/huesteer.toml`` 47.8
-minutes of spec check and 23.8 minutes of planted faults. It ended in
-SIGNOFF PASS for both configurations.
+The times below are the wall times of each simulation in two clean-clone CI
+runs (``.ci/run``, empty HOME, eight cores). Each simulation runs on one
+thread. On commit 70569b2 ``make signoff`` ran twelve simulations at a time,
+so a run's wall time is longer than its CPU time, by up to half; that CI
+took 42.0 minutes and 270 CPU minutes (``time -v``): the builds and the
+pytest cases about 2 minutes, ``signoff/array.toml`` about 25 s, and for
+``signoff/huesteer.toml`` 28.6 minutes of spec check and 11.9 minutes of
+planted faults. On commit 899d447, whose benches differ only in the power
+deck's length and which ran eight simulations at a time, a run's wall time
+is close to its CPU time; that CI took 51.7 minutes and 307 CPU minutes
+(32.5 minutes of spec check, 16.8 of faults). Both ended in SIGNOFF PASS for
+both configurations.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
      - runs
-     - one run
-     - all runs
+     - one run, 70569b2
+     - all runs, 70569b2
+     - one run, 899d447
+     - all runs, 899d447
    * - linearity
      - 60
-     - 13 to 27 s
-     - 19.6 min
+     - 18 to 45 s
+     - 30.5 min
+     - 17 to 39 s
+     - 27.3 min
    * - fullscale
      - 30
-     - 16 to 33 s
-     - 12.6 min
+     - 18 to 48 s
+     - 15.9 min
+     - 17 to 43 s
+     - 14.5 min
    * - settling
      - 6
-     - 112 to 132 s
-     - 12.4 min
+     - 155 to 200 s
+     - 18.0 min
+     - 123 to 171 s
+     - 14.3 min
    * - noise
      - 6
-     - 17 to 30 s
-     - 2.2 min
+     - 28 to 53 s
+     - 3.7 min
+     - 20 to 37 s
+     - 2.8 min
    * - recovery
      - 3
-     - 45 to 52 s
-     - 2.4 min
+     - 82 to 98 s
+     - 4.5 min
+     - 43 to 59 s
+     - 2.6 min
    * - headroom, three IREF values
      - 24
-     - 1 to 3 s
+     - 1 to 5 s
+     - 0.9 min
+     - 1 to 2 s
      - 0.6 min
    * - power, typical and fast_hot
      - 4
-     - 246 to 267 s
-     - 17.1 min
+     - 278 to 303 s
+     - 19.4 min
+     - 257 to 344 s
+     - 20.0 min
    * - dac, 64-sample sine
      - 6
-     - 850 to 963 s
-     - 91.7 min
+     - 1092 to 1225 s
+     - 116.7 min
+     - 902 to 1039 s
+     - 97.9 min
    * - glitch
      - 6
-     - 187 to 1398 s
-     - 39.4 min
+     - 258 to 284 s
+     - 27.0 min
+     - 166 to 197 s
+     - 18.1 min
    * - powerup
      - 6
+     - 30 to 54 s
+     - 3.7 min
      - 19 to 26 s
-     - 2.4 min
+     - 2.3 min
    * - model (3 nominal with the core sequence, 9 mismatch)
      - 12
-     - 66 to 784 s
-     - 49.8 min
+     - 100 to 890 s
+     - 63.0 min
+     - 80 to 748 s
+     - 54.1 min
    * - decoder and flow
      - 2
-     - 3 s and 77 s
-     - 1.3 min
+     - 4 s and 130 s
+     - 2.3 min
+     - 3 s and 86 s
+     - 1.5 min
    * - planted faults of huesteer.toml
      - 4
      -
-     - 23.8 min wall
+     - 11.9 min wall
+     -
+     - 16.8 min wall
 
-The glitch run at fast_hot in the low range took 1398 s against 187 to 203 s
-at the other corners, with about as many time points, since the neutralizing
-devices were widened to 0.6 of the switch. It starts last and sets the end of
-the spec check. The floorplan fault reruns the model bench at the three
-corners, two at a time, and sets the end of the faults. Before these changes
-the clean-clone CI on commit 55a6fb3 took 24.4 minutes and 151 CPU minutes.
+The floorplan fault reruns the model bench at the three corners and sets the
+end of the faults: with three cores it ran them side by side in 708, 706 and
+621 s, where with two it took 549 + 458 s in two rounds. Before the
+KLU solver the glitch run at fast_hot in the low range took 1398 s against
+187 to 203 s at the other corners, and the clean-clone CI on commit 8f038bf
+took 73.1 minutes and 308 CPU minutes (design note Matrix solver of the
+whole core). The clean-clone CI on commit 55a6fb3, before the switch drive,
+the model's core sequence and the power-up bench, took 24.4 minutes and 151
+CPU minutes.
 
 Crossing corners
 ----------------

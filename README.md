@@ -46,7 +46,10 @@ output.
 
 The figures below come from the whole sign-off run of the clean-clone CI
 (`.ci/run`, which calls `make check`) on commit 8f038bf (2026-12-22) on this
-machine. Every bench that holds the unit array simulates the
+machine. The clean-clone CI on commit 70569b2 (2026-12-23), with KLU in the
+transient-only whole-core decks, read every figure within 0.06 % of these,
+except the model's period-averaged agreement, which that commit judges over
+12 codes in place of 18 and which is given from that run. Every bench that holds the unit array simulates the
 capacitance-only extraction of the drawn array, and every other block is its
 SPICE schematic (the headroom bench holds the schematic unit and latches).
 The whole circuit is the extracted core with the decoder in Icarus. The model
@@ -92,7 +95,7 @@ exist, each with its run.
 | bowl INL over row-by-row order's, 1% centre to corner | at most 0.6 | 0.2030 | 0.2051 (slow_cold, mismatch) | model |
 | model full scale against the transistors' | within 0.5% | 4.8e-5 % | 5.1e-5 % (slow_cold, mismatch) | model and extracted array |
 | model INL against the transistors' | within 0.3 LSB | 6.2e-5 LSB | 9.3e-5 LSB (fast_hot, mismatch) | model and extracted array |
-| model's period-averaged output against the latch-driven core's, high / low (project row) | at most 0.5 LSB | 0.199 / 0.284 LSB | 0.421 LSB (slow_cold, low) | model and extracted array |
+| model's period-averaged output against the latch-driven core's, 12 codes, high / low (project row) | at most 0.5 LSB | 0.200 / 0.285 LSB | 0.415 LSB (slow_cold, low); 0.421 LSB over the 18 codes of CI on 8f038bf | model and extracted array |
 | SFDR, full-scale tone at 24.8 MHz, 1024 samples (stretch) | at least 58 dB | 66.2 dB (ideal quantizer 65.8 dB) | 65.9 dB (slow_cold) | model |
 
 The full-scale current moves with VDD by 1.37 %/V in the high range and
@@ -159,22 +162,26 @@ from the records of the last whole `signoff run` (`huesteer/plots.py`) and the
 picture of the drawn array (`layout/render.py`).
 
 `make sim` took 15.0 minutes and 29.6 CPU minutes on a clean clone of commit
-8f038bf, with the two dac runs side by side. The clean-clone CI of that
-commit took 73.1 minutes and 308 CPU minutes on eight cores, over the
-30 minutes that the specification aims at and over the 50 minutes planned
-for the rows beyond it. The spec check took 47.8 minutes and the planted
-faults 23.8 minutes. Bench by bench, the CPU minutes of the spec check
-were: the dac bench's six 64-sample sines 91.7, the model bench 49.8 (a
-nominal run, with the latch-driven core's sequence in both ranges, 11 to 13
-minutes, a mismatch run about 1.2), the glitch bench 39.4, of which its run
-at fast_hot in the low range took 23.3 (ngspice needs about six times the
-time of the other corners there since the neutralizers were widened),
-linearity 19.6, power 17.1, fullscale 12.6, settling 12.4 and the rest 10.
-The locked rows run first and signoff submits runs in row order, so the dac
-and glitch runs cannot be started first from the project's files, and the
-glitch run at fast_hot in the low range, which starts last, sets the end of
-the spec check. Among the faults the floorplan fault reruns the model bench
-at the three corners, two at a time.
+8f038bf, with the two dac runs side by side.
+
+The clean-clone CI (`.ci/run`, empty HOME) of commit 70569b2 took 42.0
+minutes and 270 CPU minutes on eight cores: 28.6 minutes of spec check and
+11.9 minutes of planted faults for `signoff/huesteer.toml`, under the 50
+minutes planned for the rows beyond the specification and over the 30 that
+the specification aims at. `make signoff` runs twelve runs at a time on eight
+cores, because signoff gives each planted fault the run's cores over the
+number of faults (design note CPU time of the whole-circuit benches). What
+takes CI past 30 minutes, in CPU minutes of the clean-clone CI of commit
+899d447, where eight runs shared eight cores: the dac bench's six 64-sample
+sines of the whole circuit, 97.9 (15 to 17 minutes a run); the model bench,
+54.1, of which each of the three nominal runs, with the latch-driven core's
+sequence in both ranges, took 11 to 12.5 minutes; linearity, 27.3 (60
+mismatch runs); power, 20.0 (before its deck was cut to its window, which
+saves a sixth); glitch, 18.1; fullscale, 14.5; settling, 14.3; the rest 10.
+Among the faults, the floorplan fault reruns the model bench at the three
+corners, which sets the end of the faults. The locked rows run first and
+signoff starts runs in row order, so the dac runs start after the first
+linearity, settling, noise, fullscale, power and model runs.
 
 ## Layout of the repository
 
