@@ -161,8 +161,8 @@ every corner in both ranges. `make datasheet` redraws the datasheet's plots
 from the records of the last whole `signoff run` (`huesteer/plots.py`) and the
 picture of the drawn array (`layout/render.py`).
 
-`make sim` took 15.0 minutes and 29.6 CPU minutes on a clean clone of commit
-8f038bf, with the two dac runs side by side.
+`make sim` took 17.5 minutes and 34.4 CPU minutes on a clean clone of commit
+70569b2 (15.0 and 29.6 on 8f038bf), with the two dac runs side by side.
 
 The clean-clone CI (`.ci/run`, empty HOME) of commit 70569b2 took 42.0
 minutes and 270 CPU minutes on eight cores: 28.6 minutes of spec check and
