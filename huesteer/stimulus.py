@@ -150,7 +150,7 @@ def main():
     stop = sample_ns(len(codes) - 1) + 0.2
     (ROOT / "benches" / "dac.sp").write_text(
         deck("huesteer whole circuit at 200 MS/s, a coherent full-scale sine of 64 samples at bin 7", codes, stop, dac_control))
-    # the power deck ends with its window: the periods after it took a sixth of its CPU
+    # the power deck ends with its window: the periods after it were a sixth of its simulated time
     codes = power_codes()
     stop = power_window()[1] + 0.2
     (ROOT / "benches" / "power.sp").write_text(

@@ -64,7 +64,9 @@ Third fix
 - The power deck ends with its measurement window at 80 ns in place of
   97.6 ns. ``signoff sim signoff/huesteer.toml power --corner typical
   --samples 0 --at high_range=1`` read 3.69844 mW as before, in 181 s of CPU
-  against 254 s.
+  against 254 s; the 254 s run shared the machine with two other
+  simulations, so part of that difference is the load, and the simulated
+  time fell by a sixth.
 - ``make signoff`` runs half as many runs again as cores (``-j 12`` on
   eight), because signoff gives each planted fault its run's cores over the
   number of faults, two of eight for four faults, and the floorplan fault's

@@ -176,8 +176,8 @@ takes CI past 30 minutes, in CPU minutes of the clean-clone CI of commit
 sines of the whole circuit, 97.9 (15 to 17 minutes a run); the model bench,
 54.1, of which each of the three nominal runs, with the latch-driven core's
 sequence in both ranges, took 11 to 12.5 minutes; linearity, 27.3 (60
-mismatch runs); power, 20.0 (before its deck was cut to its window, which
-saves a sixth); glitch, 18.1; fullscale, 14.5; settling, 14.3; the rest 10.
+mismatch runs); power, 20.0 (before its deck was cut to its window, 80.2 ns
+in place of 97.6 ns); glitch, 18.1; fullscale, 14.5; settling, 14.3; the rest 10.
 Among the faults, the floorplan fault reruns the model bench at the three
 corners, which sets the end of the faults. The locked rows run first and
 signoff starts runs in row order, so the dac runs start after the first
