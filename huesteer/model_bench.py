@@ -34,6 +34,7 @@ RANGES = {"high": 1, "low": 0}
 FULL_SCALE = {"high": 32 * IREF, "low": 8 * IREF}
 GATE_RESISTANCE = 1e3
 CORE = ROOT / "circuits" / "core.spice"
+SWITCH_ROW = ROOT / "circuits" / "switchrow.spice"
 # cells fitted together, one delay, time constant and feedthrough charge per
 # ampere for each group
 GROUPS = {"msb": range(0, 15), "isb": range(15, 18), "bin": range(18, 20)}
@@ -73,15 +74,15 @@ def cell_sources():
     return floorplan.MSB_SOURCES + ["isb1", "isb2", "isb3", "bin1", "bin0"]
 
 
-def switch_sizes(core=ROOT / "circuits" / "core.spice"):
-    """Width and finger count of every cell's switch, as the core instantiates them."""
+def switch_sizes(row=SWITCH_ROW):
+    """Width and finger count of every cell's switch, as the switch row draws them."""
     sizes = {}
-    for line in Path(core).read_text().splitlines():
-        found = re.match(r"xswitch(\d+)\s.*\sswitch\s+w=(\S+)\s+ng=(\d+)", line.strip(), re.IGNORECASE)
+    for line in Path(row).read_text().splitlines():
+        found = re.match(r"xmp(\d+)\s.*\ssg13_lv_nmos\s+w=(\S+)\s+l=\S+\s+ng=(\d+)", line.strip(), re.IGNORECASE)
         if found:
             sizes[int(found.group(1))] = (found.group(2), int(found.group(3)))
     if sorted(sizes) != list(range(CELLS)):
-        raise ValueError(f"{core}: switches found for cells {sorted(sizes)}, expected 0 to 19")
+        raise ValueError(f"{row}: switches found for cells {sorted(sizes)}, expected 0 to 19")
     return [sizes[k] for k in range(CELLS)]
 
 
@@ -110,7 +111,7 @@ def _state_expression(cell):
 
 def core_lines(core=CORE):
     """The core's element lines at the top level, with a zero-volt sense
-    source between each switch pair's common node and its cell's drain net."""
+    source between each cell's drain net and its common node on the switch row."""
     text = Path(core).read_text()
     found = re.search(r"^\.subckt\s+core\b.*?$(.*?)^\.ends", text, re.MULTILINE | re.IGNORECASE | re.DOTALL)
     if not found:
@@ -125,16 +126,16 @@ def core_lines(core=CORE):
             raise ValueError(f"{core}: continued lines are not read")
         fields = line.split()
         nodes = [nets.get(field.lower(), field) for field in fields[1:]]
-        switch = re.fullmatch(r"xswitch(\d+)", fields[0], re.IGNORECASE)
-        if switch:
-            cell = int(switch.group(1))
-            if nodes[4].lower() != f"cell{cell}":
-                raise ValueError(f"{core}: {fields[0]} has its common node on {nodes[4]}, not cell{cell}")
-            nodes[4] = f"tail{cell}"
-            senses.append(f"Vsense{cell} tail{cell} cell{cell} 0")
+        if fields[-1].lower() == "switchrow":
+            for cell in range(CELLS):
+                where = [k for k, node in enumerate(nodes) if node.lower() == f"cell{cell}"]
+                if len(where) != 1:
+                    raise ValueError(f"{core}: {fields[0]} has cell{cell} on {len(where)} ports")
+                nodes[where[0]] = f"tail{cell}"
+                senses.append(f"Vsense{cell} tail{cell} cell{cell} 0")
         lines.append(" ".join([fields[0]] + nodes))
     if len(senses) != CELLS:
-        raise ValueError(f"{core}: {len(senses)} switches, expected {CELLS}")
+        raise ValueError(f"{core}: {len(senses)} sense sources, expected {CELLS} from one switch row")
     return lines + senses
 
 
@@ -170,6 +171,7 @@ def dynamic_deck(header, netlist, vdd, codes=SEQUENCE):
         "huesteer model bench, latch-driven core",
         f".include {header}",
         f".include {netlist}",
+        f".include {CORE}",
         "",
         "* supplies, reference and range",
         f"Vdd vdd 0 {vdd}",

@@ -36,3 +36,39 @@ def test_bias_branch_sources_and_trim_follow_the_unit():
     assert bias["XMTC"][1] == unit["XMC1"][1]
     trim, source = bias["XMTS"][1], unit["XMS1"][1]
     assert trim["w"] == source["w"] and trim["ng"] == source["ng"]
+
+
+def bench_switches(path):
+    """Width and fingers of each Xswitch line of a bench deck, by cell."""
+    found = {}
+    for line in (ROOT / path).read_text().splitlines():
+        match = re.match(r"Xswitch(\d+)\s.*\sswitch\s+w=(\S+)\s+ng=(\d+)", line)
+        if match:
+            found[int(match.group(1))] = {"w": match.group(2), "ng": match.group(3)}
+    return found
+
+
+def test_switch_row_pairs_are_the_switch_cell():
+    row = devices("circuits/switchrow.spice", "switchrow")
+    switch = devices("circuits/switch.spice", "switch")
+    assert len(row) == 80
+    for k in range(20):
+        sizes = row[f"XMP{k}"][1]
+        width = float(sizes["w"].rstrip("u"))
+        assert row[f"XMP{k}"][0][:3] == ["ioutp", f"gp{k}", f"cell{k}"]
+        assert row[f"XMN{k}"][0][:3] == ["ioutn", f"gn{k}", f"cell{k}"]
+        assert row[f"XMN{k}"][1] == sizes
+        for name, output, gate in ((f"XNP{k}", "ioutn", f"gp{k}"), (f"XNN{k}", "ioutp", f"gn{k}")):
+            nodes, neutralizer = row[name]
+            assert nodes[:3] == [output, gate, output], name
+            assert abs(float(neutralizer["w"].rstrip("u")) - 0.6 * width) < 1e-9, name
+            assert neutralizer["ng"] == sizes["ng"] and neutralizer["l"] == sizes["l"]
+        assert switch["XMP"][1]["l"] == sizes["l"]
+    assert "{0.6*w}" in switch["XNP"][1]["w"] and switch["XNP"][0][0] == "outn"
+
+
+def test_static_benches_hold_the_switch_row_sizes():
+    row = devices("circuits/switchrow.spice", "switchrow")
+    expected = {k: {"w": row[f"XMP{k}"][1]["w"], "ng": row[f"XMP{k}"][1]["ng"]} for k in range(20)}
+    for deck in ("benches/linearity.sp", "benches/fullscale.sp"):
+        assert bench_switches(deck) == expected, deck

@@ -182,30 +182,35 @@ def test_units_of_floorplan():
         model_bench.units_of(drawn)
 
 
-def test_switch_sizes_read_from_the_core(tmp_path):
+def test_switch_sizes_read_from_the_switch_row(tmp_path):
     sizes = model_bench.switch_sizes()
     assert len(sizes) == 20 and sizes[0] == ("24u", 12) and sizes[19][0] == "1.5u"
-    core = tmp_path / "core.spice"
-    core.write_text("xswitch0 a b c d e f switch w=1u ng=1\n")
+    row = tmp_path / "switchrow.spice"
+    row.write_text("XMP0 ioutp gp0 cell0 vss sg13_lv_nmos w=1u l=0.2u ng=1\n")
     with pytest.raises(ValueError, match="expected 0 to 19"):
-        model_bench.switch_sizes(core)
+        model_bench.switch_sizes(row)
 
 
-def test_core_lines_keep_instance_parameters(tmp_path):
+def test_core_lines_put_a_sense_source_on_every_cell(tmp_path):
     lines = model_bench.core_lines()
     assert sum(line.startswith("Vsense") for line in lines) == model_bench.CELLS
     core = tmp_path / "core.spice"
-    body = [f"xlatch{k} line{k} clkl clklb gp{k} gn{k} vdd vss latch wn=4u wp=16u nf=8\n"
-            f"xswitch{k} ioutp ioutn gp{k} gn{k} cell{k} vss switch w=24u ng=12" for k in range(model_bench.CELLS)]
-    core.write_text(".subckt core ioutp ioutn vdd vss\n* cells\n" + "\n".join(body) + "\n.ends core\n")
+    cells = " ".join(f"cell{k}" for k in range(model_bench.CELLS))
+    gates = " ".join(f"gp{k} gn{k}" for k in range(model_bench.CELLS))
+    core.write_text(".subckt core ioutp ioutn vdd vss\n* cells\n"
+                    f"xsources clk {gates} {cells} vdd vss core_sources\n"
+                    f"xswitchrow ioutp ioutn {gates} {cells} vss switchrow\n"
+                    "cwirep ioutp vss 40f\n.ends core\n")
     lines = model_bench.core_lines(core)
-    assert "xlatch3 line3 clkl clklb gp3 gn3 vdd 0 latch wn=4u wp=16u nf=8" in lines
-    assert "xswitch3 railp railn gp3 gn3 tail3 0 switch w=24u ng=12" in lines
+    assert lines[0].endswith(f"{cells} vdd 0 core_sources")
+    assert lines[1].startswith("xswitchrow railp railn gp0 gn0") and " tail3 " in lines[1] and " cell3 " not in lines[1]
+    assert "cwirep railp 0 40f" in lines
     assert "Vsense3 tail3 cell3 0" in lines
-    core.write_text(core.read_text().replace("gn5 cell5", "gn5 cell6"))
-    with pytest.raises(ValueError, match="xswitch5"):
+    core.write_text(core.read_text().replace("cell5 cell6 cell7 cell8 cell9 cell10 cell11 cell12 cell13 cell14 cell15 cell16 cell17 cell18 cell19 vss switchrow",
+                                             "cell6 cell6 cell7 cell8 cell9 cell10 cell11 cell12 cell13 cell14 cell15 cell16 cell17 cell18 cell19 vss switchrow"))
+    with pytest.raises(ValueError, match="cell5 on 0 ports"):
         model_bench.core_lines(core)
-    core.write_text(core.read_text().replace("nf=8\n", "\n+ nf=8\n", 1))
+    core.write_text(core.read_text().replace("cell6 cell6", "cell5 cell6").replace("40f\n", "\n+ 40f\n", 1))
     with pytest.raises(ValueError, match="continued"):
         model_bench.core_lines(core)
 
