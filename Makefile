@@ -31,7 +31,9 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 sim: rtl layout
+	@echo "== dac bench: the whole circuit at typical, both ranges side by side"
 	$(SIGNOFF) sim signoff/huesteer.toml dac --corner typical --samples 0
+	@echo "== fullscale bench: both full scales of the core at typical"
 	$(SIGNOFF) sim signoff/huesteer.toml fullscale --corner typical --samples 0
 
 # every configuration runs whole, and the pending list is printed whatever the verdicts.

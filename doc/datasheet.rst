@@ -93,6 +93,143 @@ Pins
      - ground
      - common ground
 
+Absolute maximum ratings
+------------------------
+
+The kit gives no table of absolute maximum ratings. Its process
+specification (SG13G2 Process Specification, Rev. 1.2) states, for the
+thin-oxide NMOS and PMOS that sg13_lv models, the condition V_GS of at most
+1.65 V at 125 C (sections 2.1 NMOS and 2.2 PMOS), a drain breakdown of at
+least 2.0 V (NMOS) and 2.2 V (PMOS) with the gate and body at the source
+(Attachment A, condition A.f1), and a junction breakdown of 12 V. Every
+device of the DAC is a sg13_lv device, and every pin reaches a gate or a
+drain whose gate can sit at the other rail, so the gate-voltage condition
+sets every voltage below. The drain breakdown is a process control limit,
+not a rating.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - min
+     - max
+     - unit
+     - basis
+   * - VDD, VDDD to VSS
+     -
+     - 1.65
+     - V
+     - each supply lies across the gates of its own inverters
+   * - D[7:0], RST_N
+     - VSS
+     - 1.65
+     - V
+     - gates of the decoder's input cells on VDDD
+   * - CLK, RANGE
+     - VSS
+     - 1.65
+     - V
+     - gates of the clock buffer and of the range decode on VDD
+   * - IOUTP, IOUTN
+     - VSS
+     - 1.65
+     - V
+     - drains of the switches, whose gates are at VSS while off
+   * - IREF
+     - VSS
+     - 1.65
+     - V
+     - drains of the reference cascodes, the range switch and the lift
+       resistor
+   * - temperature
+     - -40
+     - 125
+     - C
+     - the range over which the kit's temperature coefficients were
+       extracted (section 1.2 Process Control), and the temperature of the
+       gate-voltage condition
+
+The kit gives no operating, junction or storage temperature, no voltage
+below VSS for any node, no ESD or latch-up rating and no current limit for a
+pin. Its metal current densities hold for 11 years at 105 C (section 2.15
+Maximum Current Densities and Attachment A, condition A.v). The DAC has no
+ESD protection of its own, because its pins are nets inside the chip, so any
+pin that is taken to a pad needs the pad's protection. The MIM capacitors of
+the bias filters break down at 15 V or more (section 2.12 MIM Capacitor).
+
+Recommended operating conditions
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - min
+     - typ
+     - max
+     - unit
+     - note
+   * - VDD
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+     - analog supply
+   * - VDDD
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+     - decoder supply, independent of VDD
+   * - IREF
+     - 50
+     - 62.5
+     - 75
+     - uA
+     - sunk by the pin from a source referred to VDD
+   * - temperature
+     - -40
+     - 25
+     - 85
+     - C
+     -
+   * - CLK frequency
+     -
+     - 200
+     - 200
+     - MHz
+     - simulated at 200 MHz, and held low in the static benches
+   * - CLK duty cycle
+     -
+     - 50
+     -
+     - %
+     - the only duty cycle simulated and timed
+   * - RANGE
+     - VSS
+     -
+     - VDD
+     -
+     - static while converting, driven to either rail
+   * - load on each output
+     -
+     - 50
+     -
+     - ohm
+     - to VDD, with 2 pF in the dynamic figures
+
+VDD and VDDD can each be anywhere in their range, independently of the
+other. Every CI run holds them equal. The split-supply corners of
+``make crossing`` (VDD 1.08 V with VDDD 1.32 V at ss and 85 C, and the
+reverse at ff and -40 C) are run once the switch row and the bias are drawn.
+Every clocked bench drives CLK from VDD through 50 ohm with a period of
+5 ns, 50 ps edges and 2.5 ns high at mid-swing, and the decoder was timed
+with the same 50 % clock. No other frequency or duty cycle was simulated.
+Every other bench holds CLK low, where the latches are transparent. The
+latches hold their state through keepers and the decoder's registers are
+static flip-flops, so the design sets no lowest clock frequency, but none
+below 200 MHz was simulated.
+
 Electrical characteristics
 --------------------------
 
@@ -225,6 +362,190 @@ medians of the 10 samples at typical. Without mismatch, the headroom at
 typical is 65.5 mV (low range) and 82.9 mV (high range), and the supply
 sensitivity at slow_cold with 62.5 uA is -0.02 %/V (low) and 2.05 %/V
 (high).
+
+Output and reference pins
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - conditions
+     - min
+     - typ
+     - max
+     - unit
+     - source and runs
+   * - output voltage, each output
+     - RANGE = 1, IREF 50 to 75 uA
+     - VDD - 0.120
+     -
+     - VDD
+     - V
+     - headroom rows, schematic unit and latches; CI, three corners and
+       ss 1.08 V 85 C
+   * - output voltage, each output
+     - RANGE = 0, the same
+     - VDD - 0.030
+     -
+     - VDD
+     - V
+     - the same
+   * - output capacitance, output without current
+     - code 0 on IOUTP or 255 on IOUTN, 10 and 100 MHz, both ranges
+     - 0.509
+     - 0.517
+     - 0.526
+     - pF
+     - outcap bench; three corners
+   * - output capacitance, output at full scale
+     - code 255 on IOUTP or 0 on IOUTN, RANGE = 1, 10 MHz / 100 MHz
+     - 0.615 / 0.608
+     - 0.628 / 0.621
+     - 0.643 / 0.635
+     - pF
+     - the same
+   * - output capacitance, output at full scale
+     - the same, RANGE = 0
+     - 0.592 / 0.589
+     - 0.604 / 0.601
+     - 0.618 / 0.614
+     - pF
+     - the same
+   * - IREF pin voltage
+     - ideal 62.5 uA source, settled, RANGE = 1
+     - 0.654
+     - 0.709
+     - 0.766
+     - V
+     - the same
+   * - IREF pin voltage
+     - the same, RANGE = 0
+     - 0.480
+     - 0.562
+     - 0.644
+     - V
+     - the same
+   * - VDD minus the IREF pin
+     - the same, RANGE = 1 / RANGE = 0
+     - 0.314 / 0.436
+     - 0.491 / 0.638
+     -
+     - V
+     - the same
+
+The headroom rows hold with the output that carries the current at its
+lowest, VDD less 255 I_LSB through 50 ohm, and the other output at VDD
+(headroom bench of CI on commit 8f038bf). At 75 uA that is VDD - 119.5 mV in
+the high range and VDD - 29.9 mV in the low range, or 0.960 V at slow_cold,
+and at 62.5 uA it is VDD - 99.6 mV and VDD - 24.9 mV. An output below these
+or above VDD was not simulated, so the compliance range is the band from the
+full-scale drop to VDD, and the lowest vds - vdsat left in it is 6.4 mV
+(static characteristics).
+
+The capacitances and the IREF pin voltage come from the outcap bench, which
+no row judges: ``signoff sim signoff/huesteer.toml outcap --corner
+typical,slow_cold,fast_hot --samples 0 --at high_range=0,1 -j 2`` on commit
+15cce0d with ``benches/outcap.sp`` and its bench entry added, in a clean
+clone. The bench holds the code with CLK low, loads each output with 50 ohm
+to VDD, drives one pin at a time with an AC current and takes the
+capacitance from the imaginary part of the admittance, 1 / v(pin). It
+simulates the core with the capacitance-only extraction of the drawn array,
+the schematic switch pairs, latches, clock buffer and bias, and an estimate
+of 40 fF for each output rail. The same bench at typical on commit d5a9ccd,
+where the switch pairs are a schematic cell of their own
+(``circuits/switchrow.spice``), read the same figures to five digits. The
+output capacitance will change once the switch row is drawn and extracted,
+because its drain wiring is not yet in the netlist. At 1 MHz the output at
+full scale reads 0.78 to 1.12 pF, and the output without current reads as at
+10 MHz. The IREF figures are taken with the ideal source of the other
+benches, 62.5 uA in parallel with 100 Mohm, and the pin sits closer to VDD
+than with the PMOS mirror of the power-up bench (static characteristics).
+
+Digital inputs
+~~~~~~~~~~~~~~
+
+D[7:0] and RST_N each drive the input pin A of one sg13g2_buf_1 of the
+decoder, which is on VDDD (the flow's netlist inserts one buffer for each
+input port). CLK drives the gates of two inverters of the clock buffer
+(NMOS 2.96 and 5.92 um, PMOS 4.48 and 8.96 um, all 0.13 um long), and RANGE
+drives the range decode inverter and three pull-down NMOS in the bias (NMOS
+2.0 um and PMOS 1.0 um in all, 0.13 um long), both on VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - conditions
+     - min
+     - typ
+     - max
+     - unit
+     - source and runs
+   * - input high level
+     - D[7:0], RST_N
+     - 0.7 VDDD
+     -
+     -
+     - V
+     - CMOS levels of the supply the pin is on
+   * - input low level
+     - D[7:0], RST_N
+     -
+     -
+     - 0.3 VDDD
+     - V
+     - the same
+   * - input high level
+     - CLK, RANGE
+     - 0.7 VDD
+     -
+     -
+     - V
+     - the same
+   * - input low level
+     - CLK, RANGE
+     -
+     -
+     - 0.3 VDD
+     - V
+     - the same
+   * - input capacitance of the cell
+     - D[7:0], RST_N, pin A of sg13g2_buf_1
+     - 2.12
+     - 2.26
+     - 2.45
+     - fF
+     - the kit's liberty files, slow (1.08 V, 125 C), typical (1.2 V,
+       25 C) and fast (1.32 V, -40 C)
+   * - routed wire to the cell
+     - D[7:0], RST_N, inside the decoder
+     - 1.9
+     -
+     - 4.7
+     - fF
+     - extracted parasitics of the routed decoder (flow run below)
+   * - input capacitance
+     - CLK, held low, 10 MHz
+     - 28.4
+     - 28.9
+     - 29.5
+     - fF
+     - outcap bench; three corners
+   * - input capacitance
+     - RANGE = 0 / RANGE = 1, 10 MHz
+     - 4.13 / 4.89
+     - 4.20 / 5.01
+     - 4.27 / 5.15
+     - fF
+     - the same
+
+The levels are the usual CMOS fractions and were not characterised. Every
+bench drives CLK and RANGE from rail to rail, and the whole-circuit benches
+read D and RST_N through ideal thresholds at VDDD / 2, so no level between
+the rails was simulated. A source of D and RST_N must swing to VDDD, and a
+source of CLK and RANGE to VDD. The wiring of the whole circuit between the
+pins and the decoder and clock buffer is not drawn yet and is not included.
 
 Dynamic characteristics
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -431,9 +752,41 @@ Power
      - the same
 
 The maximum is the fast_hot corner, where the supply is highest and the
-latches draw the most. The decoder's power on VDDD is not included, and was
-not simulated, because the decoder runs in Icarus during the whole-circuit
-runs.
+latches draw the most. The decoder's power on VDDD is not included, because
+the decoder runs in Icarus during the whole-circuit runs. It comes from the
+power report of the decoder's flow instead.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - conditions
+     - slow
+     - fast
+     - unit
+     - source and runs
+   * - VDDD power, decoder
+     - 200 MHz, each input toggling 0.1 times a clock period, 10 fF on
+       each cell line
+     - 0.118
+     - 0.179
+     - mW
+     - routed decoder with its extracted parasitics; flow run
+
+The flow (``flow/run_flow.py``, the stock OpenROAD flow) reports the power
+of the routed decoder at its two timing corners, the slow library at 1.08 V
+and 125 C and the fast library at 1.32 V and -40 C, from the liberty files
+and the extracted parasitics. Its activity is OpenSTA's default, which sets
+0.1 transitions of each input (D[7:0] and RST_N) per clock period with a
+duty of 0.5 and propagates it through the logic, while the clock toggles
+every period. Every cell line is loaded with the 10 fF set in the
+decoder's constraints. The slow figure is 61 % registers,
+23 % logic and 16 % clock tree. A code that changes every bit at random
+toggles each input 0.5 times a period and draws more. The figures come from
+``signoff sim signoff/huesteer.toml flow`` on commit 15cce0d in a clean
+clone, which writes them to the finish report of the flow
+(``reports/ihp-sg13g2/decoder/base/6_finish.rpt`` under the run folder). The
+flow reads no library at the typical corner.
 
 Model agreement
 ~~~~~~~~~~~~~~~
@@ -542,12 +895,25 @@ timed by OpenROAD-flow-scripts at its slow and fast library corners with a
 The setup and hold windows are the ones that the decoder was built and timed
 against, not the least that it needs.
 
+.. image:: datasheet_timing.png
+
+The timing diagram is drawn by ``huesteer/plots.py`` (``--only timing``)
+from the numbers of the decoder's constraints (``flow/decoder.sdc``), not
+from a simulation. D and RST_N change between 0.2 and 1.5 ns after a falling
+edge of CLK and are taken at the next rising edge. The decoder's cell lines
+then change while CLK is high and the latches hold, and are settled 0.2 ns
+before the falling edge, where the latches open and the switch gates and
+the output move. The output step is drawn to show its place, and its
+settling is the one in the table above.
+
 Typical performance
 -------------------
 
 The plots are drawn by ``huesteer/plots.py`` (``make datasheet``) from the
-records of CI on commit 8f038bf, and the layout by
-``layout/render.py`` from the GDS that ``make layout`` builds.
+records of CI on commit 8f038bf, except the glitch plot, whose run is named
+below. The layout is drawn by ``layout/render.py`` from the GDS that
+``make layout`` builds, with the pin names of the GDS labels and a scale
+bar.
 
 .. image:: datasheet_inl_dnl_high.png
 
@@ -570,6 +936,18 @@ The same in the low range, where the neutralized gate feedthrough and the
 settling of the load show four times larger in LSB. The output overshoots by
 about 7 mV, 14 % of the step, before it settles, which no row judges.
 
+.. image:: datasheet_glitch.png
+
+Differential output at the major carry from code 127 to 128 at typical in
+the high range, 50 ohm and 2 pF on each output, extracted array, with the
+ideal step that the glitch row measures against (one code, at the instant
+the turning MSB cell's gate lines cross) and the difference, whose net area
+to the next falling edge is 0.442 pV s. The record is that of
+``signoff sim signoff/huesteer.toml glitch --corner typical --samples 0
+--at high_range=1 -j 1`` on commit 15cce0d in a clean clone, which reads
+0.454 pV s at its worst carry, as CI does, and the plot is drawn with
+``python3 -m huesteer.plots RUN doc --only glitch``.
+
 .. image:: datasheet_noise.png
 
 Differential output current noise at codes 128 and 255 in both ranges at
@@ -585,7 +963,8 @@ on the same record.
 
 .. image:: array_layout.png
 
-The unit array, 119.4 by 108.9 um, with its dummy ring.
+The unit array, 119.4 by 108.9 um, with its dummy ring, its pins named
+along the lower edge and a 20 um scale bar.
 
 Application notes
 -----------------
@@ -600,9 +979,11 @@ accuracy and temperature drift are those of IREF. The headroom rows hold at
 0.8, 1.0 and 1.2 times the nominal IREF at every corner. The pin settles at
 least 0.339 V below VDD (slow_cold, high range), so a PMOS mirror with that
 much compliance can drive it, and during a power-up with 100 ns ramps it
-stays at least 0.281 V below VDD from 200 ns after the ramp. Every other
-figure in this manual was taken with an ideal 62.5 uA source in parallel
-with 100 Mohm.
+stays at least 0.281 V below VDD from 200 ns after the ramp. With the
+ideal source the pin sits 0.480 to 0.766 V above VSS and at least 0.314 V
+below VDD (slow_cold, high range), as the outcap bench gives, so the source
+needs that much compliance below VDD. Every other figure in this manual was
+taken with an ideal 62.5 uA source in parallel with 100 Mohm.
 
 Range selection
 ~~~~~~~~~~~~~~~

@@ -30,6 +30,8 @@ MAX_BYTES = 60_000
 FLOOR_DB = -140.0
 RANGES = {1: "high range", 0: "low range"}
 FULL_SCALE = {1: "2 mA", 0: "0.5 mA"}
+CONSTRAINTS = Path(__file__).resolve().parent.parent / "flow" / "decoder.sdc"
+GROUPS = ("linearity", "settling", "noise", "spectrum", "glitch", "timing")
 
 
 @dataclass
@@ -326,6 +328,172 @@ def draw_spectrum(frequency, decibels, result, title):
     return render(plot)
 
 
+# glitch
+
+@dataclass
+class Glitch:
+    time: np.ndarray
+    output: np.ndarray
+    edge: float
+    instant: float
+    before: float
+    after: float
+    area: float
+    lsb: float
+
+
+def glitch_record(run, old=127, new=128):
+    """Differential output of a glitch run around the change from code old
+    to code new, the ideal step that the glitch post measures it against
+    (from the held level before the falling edge to the one before the next,
+    at the instant the turning MSB cell's gate lines cross) and the net area
+    between the two. The area must agree with what the post prints."""
+    time, columns = measure.read_record(run.path / "glitch.txt")
+    output, clock, code = columns[:, 0], columns[:, 1], columns[:, 2]
+    gates = columns[:, 3:3 + posts.CELLS] - columns[:, 3 + posts.CELLS:]
+    edges = [edge for edge in posts._falling_edges(time, clock, run.vdd) if edge - posts.GLITCH_AVERAGE >= time[0]]
+    codes = [posts._held_code(time, code, edge) for edge in edges]
+    found = [k for k in range(1, len(edges) - 1) if (codes[k - 1], codes[k]) == (old, new)]
+    if not found:
+        raise ValueError(f"{run.path / 'glitch.txt'}: no change from code {old} to {new}")
+    edge, end = edges[found[0]], edges[found[0] + 1]
+
+    msbs = [k for k, (was, now) in enumerate(zip(posts.cell_on(old), posts.cell_on(new)))
+            if k < posts.MSB_CELLS and was != now]
+    if len(msbs) != 1:
+        raise ValueError(f"code {old} to {new} turns {len(msbs)} MSB cells, not one")
+    turned_on = posts.cell_on(new)[msbs[0]]
+    instant = measure.crossing(time, gates[:, msbs[0]], 0.0, "rising" if turned_on else "falling", edge)
+    before = posts._mean_before(time, output, edge)
+    after = posts._mean_before(time, output, end)
+    area = posts._integral(time, output, edge, end) - before * (instant - edge) - after * (end - instant)
+
+    printed = io.StringIO()
+    with contextlib.redirect_stdout(printed):
+        posts.glitch(run.path, run.vdd)
+    where = f"glitch post on {run.path}"
+    values = figures(printed.getvalue(), where)
+    name = f"glitch_{'up' if new > old else 'down'}{new}_pvs"
+    reported, lsb = figure(values, name, where), figure(values, "diff_lsb_mv", where)
+    if abs(area * 1e12 - reported) > 1e-4 * abs(reported) + 1e-6:
+        raise ValueError(f"{run.path}: {name} {area * 1e12:.6g} pV s from the record, {reported:.6g} from the post")
+    return Glitch(time, output, edge, instant, before, after, area, lsb * 1e-3)
+
+
+def draw_glitch(glitch, old, new, title):
+    plot, (whole, error) = pyplot.subplots(2, 1, sharex=True, figsize=(WIDTH, HEIGHT), dpi=DPI)
+    inside = (glitch.time >= glitch.edge - 0.5e-9) & (glitch.time <= glitch.edge + 3e-9)
+    since = (glitch.time[inside] - glitch.edge) * 1e9
+    output = glitch.output[inside] * 1e3
+    ideal = np.where(glitch.time[inside] < glitch.instant, glitch.before, glitch.after) * 1e3
+    whole.plot(since, output, "C0", linewidth=1, label="V(IOUTP) - V(IOUTN)")
+    whole.plot(since, ideal, "C3--", linewidth=0.8, label=f"ideal step of one code ({glitch.lsb * 1e3:.3f} mV)")
+    error.plot(since, output - ideal, "C0", linewidth=1,
+               label=f"net area to the next edge {glitch.area * 1e12:.3f} pV s")
+    for axes in (whole, error):
+        axes.axvline((glitch.instant - glitch.edge) * 1e9, color="0.4", linewidth=0.8, linestyle=":")
+        axes.grid(True, linewidth=0.3)
+        axes.tick_params(labelsize=7)
+        axes.legend(fontsize=7, loc="upper right")
+    whole.set_ylabel("output (mV)", fontsize=8)
+    error.set_ylabel("output - ideal step (mV)", fontsize=8)
+    error.set_xlabel(f"time from the falling CLK edge that takes code {new} (ns); "
+                     f"dotted: the MSB cell's gate lines cross", fontsize=8)
+    whole.set_title(title, fontsize=9)
+    plot.subplots_adjust(left=0.12, right=0.97, bottom=0.12, top=0.93, hspace=0.12)
+    return render(plot)
+
+
+# timing diagram
+
+def constraints(path=CONSTRAINTS):
+    """The numbers that the decoder's SDC sets with "set name value", in ns."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        match = re.fullmatch(r"\s*set\s+(\w+)\s+([-+0-9.eE]+)\s*", line)
+        if match:
+            values[match[1]] = float(match[2])
+    for name in ("clk_period", "code_early", "code_late", "latch_setup", "clock_buffer"):
+        if name not in values:
+            raise ValueError(f"{path}: no set {name}")
+    return values
+
+
+def bus(axes, row, windows, slope=0.12, height=0.3):
+    """A bus drawn as valid windows (start, end, label), hatched where it changes between them."""
+    def outline(start, end):
+        return ([start, start + slope, end - slope, end, end - slope, start + slope],
+                [row, row + height, row + height, row, row - height, row - height])
+
+    for (start, end, label), following in zip(windows, windows[1:] + [None]):
+        x, y = outline(start, end)
+        axes.fill(x, y, facecolor="white", edgecolor="C0", linewidth=1)
+        axes.text((start + end) / 2, row, label, ha="center", va="center", fontsize=7)
+        if following and following[0] > end:
+            x, y = outline(end, following[0])
+            axes.fill(x, y, facecolor="0.85", edgecolor="C0", linewidth=0.6, hatch="////")
+
+
+def span(axes, start, end, row, text):
+    axes.annotate("", (start, row), (end, row), arrowprops=dict(arrowstyle="<->", linewidth=0.7, shrinkA=0, shrinkB=0))
+    axes.text((start + end) / 2, row + 0.08, text, ha="center", va="bottom", fontsize=6.5)
+
+
+def draw_timing(limits, title):
+    period, half = limits["clk_period"], limits["clk_period"] / 2
+    early, late = limits["code_early"], limits["code_late"]
+    setup, buffer = limits["latch_setup"], limits["clock_buffer"]
+    falls = [0.0, period, 2 * period]
+    rises = [-half, half, period + half, 2 * period + half]
+    start, stop = -0.2 * period, 2 * period + 0.45 * period
+    rows = {"CLK": 4, "D[7:0], RST_N": 3, "decoder lines": 2, "latch gates": 1, "IOUTP - IOUTN": 0}
+    plot, axes = pyplot.subplots(figsize=(WIDTH, HEIGHT), dpi=DPI)
+
+    # clock, high while the latches hold
+    time = np.linspace(start, stop, 2000)
+    clock = np.interp(np.mod(time, period), [0, 0.05, half, half + 0.05, period], [1, 0, 0, 1, 1])
+    axes.plot(time, rows["CLK"] - 0.3 + 0.6 * clock, "C0", linewidth=1)
+
+    # D launched after each falling edge, the lines after each rising edge, the gates at each falling edge
+    bus(axes, rows["D[7:0], RST_N"], [(start, early, "k"), (late, period + early, "k+1"),
+                                       (period + late, 2 * period + early, "k+2"), (2 * period + late, stop, "k+3")])
+    bus(axes, rows["decoder lines"], [(start, half + buffer, "k"), (period - setup, period + half + buffer, "k+1"),
+                                      (2 * period - setup, stop, "k+2")])
+    move = 0.15
+    bus(axes, rows["latch gates"], [(start, 0, "k-1"), (move, period, "k"), (period + move, 2 * period, "k+1"),
+                                    (2 * period + move, stop, "k+2")], slope=0.05)
+
+    # output, each step settling from its falling edge
+    targets = [0.2, -0.25, 0.1, -0.15]
+    output = np.full(time.size, targets[0])
+    for fall, (old, new) in zip(falls, zip(targets, targets[1:])):
+        moving = time >= fall + move
+        output[moving] = new + (old - new) * np.exp(-(time[moving] - fall - move) / 0.3)
+    axes.plot(time, rows["IOUTP - IOUTN"] + output, "C0", linewidth=1)
+
+    for instant in falls + rises:
+        if start < instant < stop:
+            axes.axvline(instant, color="0.6", linewidth=0.5, linestyle=":")
+    span(axes, late, half, rows["D[7:0], RST_N"] + 0.35, f"setup {half - late:.1f} ns")
+    span(axes, half, period + early, rows["D[7:0], RST_N"] + 0.35, f"hold {half + early:.1f} ns")
+    span(axes, period - setup, period, rows["decoder lines"] + 0.35, "")
+    axes.text(period - setup - 0.1, rows["decoder lines"] + 0.35,
+              f"settled {setup:.1f} ns before the falling edge", ha="right", va="center", fontsize=6.5)
+    span(axes, half, period, rows["IOUTP - IOUTN"] + 0.42, "code k+1 taken, output moves 0.5 period later")
+
+    axes.set_yticks(list(rows.values()), list(rows.keys()), fontsize=8)
+    axes.set_ylim(-0.6, 4.7)
+    axes.set_xlim(start, stop)
+    axes.set_xlabel("time from a falling CLK edge (ns)", fontsize=8)
+    axes.tick_params(axis="x", labelsize=7)
+    for side in ("top", "right", "left"):
+        axes.spines[side].set_visible(False)
+    axes.tick_params(axis="y", length=0)
+    axes.set_title(title, fontsize=9)
+    plot.subplots_adjust(left=0.19, right=0.98, bottom=0.12, top=0.93)
+    return render(plot)
+
+
 # plots of a run
 
 def render(plot):
@@ -416,6 +584,26 @@ def plot_spectrum(record, corner):
     return {"datasheet_spectrum.png": partial(draw_spectrum, frequency, decibels, result, title)}
 
 
+def plot_glitch(folder, corner, old=127, new=128):
+    found = in_range(runs(folder, "glitch", corner), 1)
+    if not found:
+        raise ValueError(f"{folder}: no glitch run in the high range at the {corner} corner")
+    run = found[0]
+    glitch = glitch_record(run, old, new)
+    print(f"glitch, high range, {run.label}:")
+    print(f"  {run.path / 'glitch.txt'} (code {old} to {new}, {glitch.area * 1e12:.4g} pV s)")
+    title = f"{folder}, {corner}: code {old} to {new}, high range, 50 ohm and 2 pF"
+    return {"datasheet_glitch.png": partial(draw_glitch, glitch, old, new, title)}
+
+
+def plot_timing(path=CONSTRAINTS):
+    limits = constraints(path)
+    print("timing:")
+    print(f"  {path}")
+    title = f"timing from {path.parent.name}/{path.name}, drawn rather than simulated"
+    return {"datasheet_timing.png": partial(draw_timing, limits, title)}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m huesteer.plots", description=__doc__.split("\n\n")[0])
     parser.add_argument("run", nargs="?", default="build/signoff/huesteer", type=Path,
@@ -426,21 +614,35 @@ def main(argv=None):
                         help="corner whose worst mismatch sample is the second linearity curve, "
                              "or none (default slow_cold)")
     parser.add_argument("--spectrum", type=Path, help="model output samples, one a line (model_samples.txt)")
+    parser.add_argument("--only", default=",".join(GROUPS),
+                        help=f"plots to draw, any of {','.join(GROUPS)} (default all)")
     args = parser.parse_args(argv)
     worst_corner = None if args.worst_corner == "none" else args.worst_corner
+    groups = [group.strip() for group in args.only.split(",") if group.strip()]
 
     try:
-        if not args.run.is_dir():
+        unknown = [group for group in groups if group not in GROUPS]
+        if unknown or not groups:
+            raise ValueError(f"--only takes {', '.join(GROUPS)}, not {args.only!r}")
+        if set(groups) & {"linearity", "settling", "noise", "glitch"} and not args.run.is_dir():
             raise ValueError(f"{args.run}: no such run folder")
         if not args.out.is_dir():
             raise ValueError(f"{args.out}: no such output folder")
-        plots = plot_linearity(args.run, args.corner, worst_corner)
-        plots.update(plot_settling(args.run, args.corner))
-        plots.update(plot_noise(args.run, args.corner))
-        if args.spectrum:
+        plots = {}
+        if "linearity" in groups:
+            plots.update(plot_linearity(args.run, args.corner, worst_corner))
+        if "settling" in groups:
+            plots.update(plot_settling(args.run, args.corner))
+        if "noise" in groups:
+            plots.update(plot_noise(args.run, args.corner))
+        if "spectrum" in groups and args.spectrum:
             plots.update(plot_spectrum(args.spectrum, args.corner))
-        else:
+        elif "spectrum" in groups:
             print("spectrum: not drawn, no model record given (--spectrum)")
+        if "glitch" in groups:
+            plots.update(plot_glitch(args.run, args.corner))
+        if "timing" in groups:
+            plots.update(plot_timing())
         images = {name: draw() for name, draw in plots.items()}
     except (OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)

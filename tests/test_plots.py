@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 from PIL import Image
 
-from test_posts import linearity_records
+from test_posts import GLITCH_LSB, linearity_records
+from test_posts import glitch_record as glitch_records
 
 from huesteer import plots, posts
 
@@ -191,6 +192,53 @@ def test_read_samples_refuses_a_broken_record(tmp_path, text, message):
         plots.read_samples(path)
 
 
+def test_glitch_record_of_a_major_carry(tmp_path):
+    run = make_run(tmp_path, "glitch", "typical_high_range_1.0", 1)
+    glitch_records(run, {"up128": 0.3, "down127": -0.2})
+    glitch = plots.glitch_record(plots.runs(tmp_path, "glitch", "typical")[0])
+    # code 128 is taken at the falling edge of 7.5 ns, and the cells turn 0.3 ns later
+    assert glitch.edge == pytest.approx(7.525e-9, abs=2e-12)
+    assert glitch.instant == pytest.approx(7.825e-9, abs=2e-12)
+    assert glitch.before - glitch.after == pytest.approx(2 * GLITCH_LSB, rel=1e-6)
+    assert glitch.lsb == pytest.approx(2 * GLITCH_LSB, rel=1e-6)
+    assert glitch.area == pytest.approx(0.3e-12, abs=1e-15)
+    down = plots.glitch_record(plots.runs(tmp_path, "glitch", "typical")[0], 128, 127)
+    assert down.area == pytest.approx(-0.2e-12, abs=1e-15)
+
+
+def test_glitch_record_refuses_a_missing_change(tmp_path):
+    glitch_records(make_run(tmp_path, "glitch", "typical_high_range_1.0", 1))
+    with pytest.raises(ValueError, match="no change from code 127 to 129"):
+        plots.glitch_record(plots.runs(tmp_path, "glitch", "typical")[0], 127, 129)
+
+
+def test_glitch_record_refuses_records_that_disagree_with_the_post(tmp_path, monkeypatch):
+    glitch_records(make_run(tmp_path, "glitch", "typical_high_range_1.0", 1), {"up128": 0.3})
+    monkeypatch.setattr(posts, "glitch", lambda folder, vdd: print("glitch_up128_pvs = 0.5\ndiff_lsb_mv = 0.78"))
+    with pytest.raises(ValueError, match="0.5 from the post"):
+        plots.glitch_record(plots.runs(tmp_path, "glitch", "typical")[0])
+
+
+def test_constraints_of_the_decoder():
+    limits = plots.constraints()
+    # D launched 0.2 to 1.5 ns after the falling edge: 1.0 ns of setup and 2.7 ns of hold at the rising edge
+    assert limits["clk_period"] / 2 - limits["code_late"] == pytest.approx(1.0)
+    assert limits["clk_period"] / 2 + limits["code_early"] == pytest.approx(2.7)
+    assert limits["latch_setup"] == pytest.approx(0.2)
+
+
+def test_constraints_refuse_an_sdc_without_the_period(tmp_path):
+    path = tmp_path / "decoder.sdc"
+    path.write_text(plots.CONSTRAINTS.read_text().replace("set clk_period", "set clock_period"))
+    with pytest.raises(ValueError, match="no set clk_period"):
+        plots.constraints(path)
+
+
+def test_timing_diagram_is_a_small_png():
+    image = plots.draw_timing(plots.constraints(), "timing")
+    assert size(image) == (640, 400) and len(image) < plots.MAX_BYTES
+
+
 def test_main_draws_every_plot_of_a_run(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(posts, "transfer", lambda folder, vdd: (2 * np.arange(256) - 255) * LSB)
     for high_range in (0, 1):
@@ -198,14 +246,16 @@ def test_main_draws_every_plot_of_a_run(tmp_path, monkeypatch, capsys):
         noise_records(make_run(tmp_path, "noise", f"typical_high_range_{high_range}", high_range))
     for high_range in (0, 1):
         settling_records(make_run(tmp_path, "settling", f"typical_high_range_{high_range}", high_range))
+    glitch_records(make_run(tmp_path, "glitch", "typical_high_range_1.0", 1), {"up128": 0.3})
     tone = np.sin(2 * np.pi * 7 * np.arange(64) / 64)
     (tmp_path / "model_samples.txt").write_text("".join(f"{value:.9e}\n" for value in tone))
     out = tmp_path / "out"
     out.mkdir()
     assert plots.main([str(tmp_path), str(out), "--worst-corner", "none",
                        "--spectrum", str(tmp_path / "model_samples.txt")]) == 0
-    names = ["datasheet_inl_dnl_high.png", "datasheet_inl_dnl_low.png", "datasheet_noise.png",
-             "datasheet_settling_high.png", "datasheet_settling_low.png", "datasheet_spectrum.png"]
+    names = ["datasheet_glitch.png", "datasheet_inl_dnl_high.png", "datasheet_inl_dnl_low.png",
+             "datasheet_noise.png", "datasheet_settling_high.png", "datasheet_settling_low.png",
+             "datasheet_spectrum.png", "datasheet_timing.png"]
     assert sorted(path.name for path in out.iterdir()) == names
     for name in names:
         image = (out / name).read_bytes()
@@ -213,12 +263,28 @@ def test_main_draws_every_plot_of_a_run(tmp_path, monkeypatch, capsys):
     printed = capsys.readouterr().out
     assert "spec/noise/typical_high_range_0/noise255.txt" in printed
     assert "tone bin 7" in printed
+    assert "code 127 to 128, 0.3 pV s" in printed
+
+
+def test_main_draws_the_timing_alone_without_a_run(tmp_path):
+    out = tmp_path / "out"
+    out.mkdir()
+    assert plots.main([str(tmp_path / "missing"), str(out), "--only", "timing"]) == 0
+    assert [path.name for path in out.iterdir()] == ["datasheet_timing.png"]
+
+
+def test_main_refuses_an_unknown_plot(tmp_path, capsys):
+    assert plots.main([str(tmp_path), str(tmp_path), "--only", "timing,eye"]) == 1
+    assert "--only takes" in capsys.readouterr().err
+    assert not list(tmp_path.iterdir())
 
 
 def test_main_says_when_the_spectrum_is_not_drawn(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(plots, "plot_linearity", lambda folder, corner, worst: {})
     monkeypatch.setattr(plots, "plot_settling", lambda folder, corner: {})
     monkeypatch.setattr(plots, "plot_noise", lambda folder, corner: {})
+    monkeypatch.setattr(plots, "plot_glitch", lambda folder, corner: {})
+    monkeypatch.setattr(plots, "plot_timing", lambda: {})
     assert plots.main([str(tmp_path), str(tmp_path)]) == 0
     assert "spectrum: not drawn" in capsys.readouterr().out
 

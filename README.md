@@ -158,14 +158,30 @@ the two split-supply corners, VDD and VDDD apart) and `make longrun` (the
 real-number model over 200 fixed seeds at each corner, with the unit's sigma
 from its own mismatch runs). `make powerup` runs the power-up rows alone at
 every corner in both ranges. `make datasheet` redraws the datasheet's plots
-from the records of the last whole `signoff run` (`huesteer/plots.py`) and the
-picture of the drawn array (`layout/render.py`).
+from the records of the last whole `signoff run` (`huesteer/plots.py`, which
+also draws the glitch at the 127 to 128 carry and the timing diagram from
+the decoder's constraints) and the picture of the drawn array with its pin
+names and a scale bar (`layout/render.py`, which takes any GDS with text
+labels on its top cell). `python3 -m huesteer.plots RUN doc --only
+glitch,timing` draws some of the plots alone. The outcap bench
+(`benches/outcap.sp`) is judged by no row. It gives the datasheet's output
+and input capacitance and the IREF pin voltage.
 
-`make sim` took 17.5 minutes and 34.4 CPU minutes on a clean clone of commit
-70569b2 (15.0 and 29.6 on 8f038bf), with the two dac runs side by side.
+## Run times
 
-The clean-clone CI (`.ci/run`, empty HOME) of commit 70569b2 took 42.0
-minutes and 270 CPU minutes on eight cores: 28.6 minutes of spec check and
+On this machine, eight cores:
+
+| command | wall | CPU | run |
+|---|---|---|---|
+| `make sim` | 17.5 min | 34.4 min | clean clone of 70569b2, the two dac runs side by side (15.0 and 29.6 on 8f038bf) |
+| `make check`, the clean-clone CI | 42.0 min | 270 min | `.ci/run` on 70569b2, empty HOME |
+| `signoff sim ... fullscale --corner typical --samples 0` | 26 s | 26 s | clean clone of 15cce0d |
+| `signoff sim ... glitch --corner typical --samples 0 --at high_range=1 -j 1` | 2.8 min | 2.8 min | the same |
+| `signoff sim ... outcap --corner typical,slow_cold,fast_hot --samples 0 --at high_range=0,1 -j 2` | 2.3 min | 4.4 min | the same, with the outcap bench added |
+| `signoff sim signoff/huesteer.toml flow` | 1.6 min | 1.7 min | the same |
+
+`make sim` prints a line before each of its two benches. The clean-clone CI
+of commit 70569b2 spent 28.6 minutes of its 42.0 on the spec check and
 11.9 minutes of planted faults for `signoff/huesteer.toml`, under the 50
 minutes planned for the rows beyond the specification and over the 30 that
 the specification aims at. `make signoff` runs twelve runs at a time on eight
@@ -182,6 +198,37 @@ Among the faults, the floorplan fault reruns the model bench at the three
 corners, which sets the end of the faults. The locked rows run first and
 signoff starts runs in row order, so the dac runs start after the first
 linearity, settling, noise, fullscale, power and model runs.
+
+## Rerunning a bench by hand
+
+`signoff sim` writes every run's deck into its `--out` folder, so a run can
+be repeated in plain ngspice. For one fullscale run at typical:
+
+```
+signoff sim signoff/huesteer.toml fullscale --corner typical --samples 0 --out build/rerun
+mkdir build/byhand
+cp build/rerun/spec/fullscale/typical/run.sp build/rerun/spec/fullscale/typical/cells.spice build/byhand/
+cp build/rerun/spice/.spiceinit build/byhand/
+cd build/byhand && ngspice -b run.sp
+```
+
+| file | contents |
+|---|---|
+| `OUT/spice/.spiceinit` | one for the whole `--out` folder: one thread, the kit's OSDI models, the project root as source path and the configuration's `init` lines |
+| `OUT/spec/BENCH/RUN/run.sp` | the deck with the corner's `.lib` lines, the options, `.temp`, the `.param` lines and every project file it includes written in |
+| `OUT/spec/BENCH/RUN/cells.spice` | the netlists of the listed cells, the array as its capacitance-only extraction |
+| `OUT/spec/BENCH/RUN/run.log`, `run.log.cmd` | ngspice's output and the command that signoff ran |
+| `OUT/spec/BENCH/RUN/post.log`, `post.log.cmd` | the post's figures and its command, for benches with a post |
+| `OUT/spec/BENCH/RUN/cosimNNNN` | a link to `build/decoder.vvp`, named in the deck, for benches with the decoder (dac, power) |
+
+RUN is the corner, followed by `_high_range_1.0` and the like for each
+`--at` parameter and `_sample_N` for a mismatch sample. ngspice reads
+`.spiceinit` from the folder it runs in, so it must be copied beside the
+deck, and so must the cosim link (`cp -P`) of a deck with the decoder. The
+rerun above printed the same full scales as signoff (1.99485 and 0.497225 mA
+on commit 15cce0d). A post is rerun from the project root on the run
+folder, with the supply that the deck used, for example
+`SIGNOFF_VDD=1.2 python3 -m huesteer.posts glitch build/rerun/spec/glitch/typical_high_range_1.0`.
 
 ## Layout of the repository
 
