@@ -13,10 +13,13 @@ build/decoder.vvp: rtl/decoder.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
-layout: build/layout/array.gds
+layout: build/layout/array.gds build/layout/bias.gds
 
 build/layout/array.gds: layout/array.py huesteer/floorplan.py huesteer/write_array.py circuits/unit.spice
 	$(PYTHON) layout/array.py $@
+
+build/layout/bias.gds: layout/bias.py layout/array.py huesteer/floorplan.py huesteer/write_array.py circuits/unit.spice circuits/bias.spice
+	$(PYTHON) layout/bias.py $@
 
 tables:
 	$(PYTHON) sizing/tables.py --out build/sizing

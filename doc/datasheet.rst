@@ -766,27 +766,26 @@ power report of the decoder's flow instead.
      - unit
      - source and runs
    * - VDDD power, decoder
-     - 200 MHz, each input toggling 0.1 times a clock period, 10 fF on
-       each cell line
-     - 0.118
-     - 0.179
+     - 200 MHz, random codes (each D bit toggling in half the clock
+       periods), RST_N high, 10 fF on each cell line
+     - 0.255
+     - 0.396
      - mW
      - routed decoder with its extracted parasitics; flow run
 
-The flow (``flow/run_flow.py``, the stock OpenROAD flow) reports the power
-of the routed decoder at its two timing corners, the slow library at 1.08 V
-and 125 C and the fast library at 1.32 V and -40 C, from the liberty files
-and the extracted parasitics. Its activity is OpenSTA's default, which sets
-0.1 transitions of each input (D[7:0] and RST_N) per clock period with a
-duty of 0.5 and propagates it through the logic, while the clock toggles
-every period. Every cell line is loaded with the 10 fF set in the
-decoder's constraints. The slow figure is 61 % registers,
-23 % logic and 16 % clock tree. A code that changes every bit at random
-toggles each input 0.5 times a period and draws more. The figures come from
-``signoff sim signoff/huesteer.toml flow`` on commit 15cce0d in a clean
-clone, which writes them to the finish report of the flow
-(``reports/ihp-sg13g2/decoder/base/6_finish.rpt`` under the run folder). The
-flow reads no library at the typical corner.
+The flow script (``flow/run_flow.py``, the stock OpenROAD flow) reports the
+power of the routed decoder at its two timing corners, the slow library at
+1.08 V and 125 C and the fast library at 1.32 V and -40 C, from the liberty
+files and the extracted parasitics, and prints the totals as the flow
+bench's ``power_slow_mw`` and ``power_fast_mw``. The activity is set on the
+inputs (0.5 transitions a period with a duty of 0.5 on each D bit, none on
+RST_N) and propagated through the logic, while the clock toggles every
+period. Every cell line is loaded with the 10 fF set in the decoder's
+constraints. The slow figure is 41 % registers, 51 % logic and 7 % clock
+tree. With OpenSTA's default activity of 0.1 transitions a period on every
+input the decoder draws 0.118 and 0.179 mW. The figures come from
+``signoff sim signoff/huesteer.toml flow`` on commit dc362af with the
+activity added to the script.
 
 Model agreement
 ~~~~~~~~~~~~~~~

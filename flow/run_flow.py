@@ -44,6 +44,14 @@ puts "max_slew = [sta::max_slew_violation_count]"
 puts "max_capacitance = [sta::max_capacitance_violation_count]"
 puts "max_fanout = [sta::max_fanout_violation_count]"
 puts "antenna = [check_antennas]"
+
+# vddd power with random codes, every bit toggling in half the periods
+set_power_activity -input_ports [get_ports {code[*]}] -activity 0.5 -duty 0.5
+set_power_activity -input_ports [get_ports rst_n] -activity 0 -duty 1
+foreach corner {slow fast} {
+  puts "power report $corner"
+  report_power -corner $corner
+}
 """
 
 
@@ -69,6 +77,17 @@ def figure(text, name):
         return float(found[0])
     except ValueError:
         fail(f"{name} reads {found[0]}")
+
+
+def total_power(text, corner):
+    """Total of the power report that follows the corner's marker, in mW."""
+    found = re.search(rf"^power report {corner}$.*?^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", text, re.MULTILINE | re.DOTALL)
+    if not found:
+        fail(f"no power report at the {corner} corner")
+    try:
+        return float(found.group(4)) * 1000
+    except ValueError:
+        fail(f"the {corner} power report's total reads {found.group(4)}")
 
 
 def route_violations(logs):
@@ -114,6 +133,8 @@ def main():
     print(f"violations = {violations}")
     print(f"slack_slow_ns = {slack['slow']:.3f}")
     print(f"slack_fast_ns = {slack['fast']:.3f}")
+    for corner in CORNERS:
+        print(f"power_{corner}_mw = {total_power(text, corner):.4f}")
 
 
 if __name__ == "__main__":
