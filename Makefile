@@ -13,13 +13,17 @@ build/decoder.vvp: rtl/decoder.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
-layout: build/layout/array.gds build/layout/bias.gds
+layout: build/layout/array.gds build/layout/bias.gds build/layout/switchrow.gds
 
 build/layout/array.gds: layout/array.py huesteer/floorplan.py huesteer/write_array.py circuits/unit.spice
 	$(PYTHON) layout/array.py $@
 
 build/layout/bias.gds: layout/bias.py layout/array.py huesteer/floorplan.py huesteer/write_array.py circuits/unit.spice circuits/bias.spice
 	$(PYTHON) layout/bias.py $@
+
+# the row's common nodes meet the array's drain ports, read from the array's GDS
+build/layout/switchrow.gds: layout/switchrow.py layout/array.py build/layout/array.gds circuits/switchrow.spice huesteer/floorplan.py
+	$(PYTHON) layout/switchrow.py $@
 
 tables:
 	$(PYTHON) sizing/tables.py --out build/sizing

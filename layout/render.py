@@ -16,6 +16,7 @@ import pya
 styles = {
     (1, 0): (0x30b030, 0), (14, 0): (0xd0a000, 1), (5, 0): (0xd02020, 0),
     (8, 0): (0x3060ff, 5), (10, 0): (0xb040d0, 5), (30, 0): (0x00a0a0, 0),
+    (50, 0): (0xe07000, 5), (67, 0): (0x806040, 1), (36, 0): (0xffb0b0, 1), (126, 0): (0x808080, 1),
 }
 # names, leaders and the scale bar, on a layer that the kit does not use
 NOTES = (10000, 0)
