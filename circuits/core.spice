@@ -16,8 +16,10 @@ xclock clk clkl clklb clkd vdd vss clock
 
 * latches, msb1..15, isb1..3, 2 lsb, 1 lsb
 * Each latch's output stage is in proportion to its switch's width. buffer
-* trims the latch's delay to the msb's, so every pair's gates cross within a
-* few ps and the carries do not see the smaller cells turn first.
+* trims the latch's delay to the msb's, so every pair's gates cross within
+* about 10 ps and the carries do not see the smaller cells turn first. The
+* binary latches' trims are set against the drawn row's gate lines, which add
+* a quarter to their switches' gate load.
 xlatch0 line0 clkl clklb gp0 gn0 vdd vss latch wn=4u wp=16u nf=8 buffer=3
 xlatch1 line1 clkl clklb gp1 gn1 vdd vss latch wn=4u wp=16u nf=8 buffer=3
 xlatch2 line2 clkl clklb gp2 gn2 vdd vss latch wn=4u wp=16u nf=8 buffer=3
@@ -36,6 +38,6 @@ xlatch14 line14 clkl clklb gp14 gn14 vdd vss latch wn=4u wp=16u nf=8 buffer=3
 xlatch15 line15 clkl clklb gp15 gn15 vdd vss latch wn=1u wp=4u nf=2 buffer=3.5
 xlatch16 line16 clkl clklb gp16 gn16 vdd vss latch wn=1u wp=4u nf=2 buffer=3.5
 xlatch17 line17 clkl clklb gp17 gn17 vdd vss latch wn=1u wp=4u nf=2 buffer=3.5
-xlatch18 line18 clkl clklb gp18 gn18 vdd vss latch wn=0.5u wp=2u nf=1 buffer=2.4
-xlatch19 line19 clkl clklb gp19 gn19 vdd vss latch wn=0.25u wp=1u nf=1 buffer=1.8
+xlatch18 line18 clkl clklb gp18 gn18 vdd vss latch wn=0.5u wp=2u nf=1 buffer=1.8
+xlatch19 line19 clkl clklb gp19 gn19 vdd vss latch wn=0.25u wp=1u nf=1 buffer=1.2
 .ends core_sources
