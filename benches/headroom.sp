@@ -37,9 +37,11 @@ Xu5 ci vbn vbc 0 unit
 xlatch15 line clk clkb gpi gni vdd 0 latch wn=1u wp=4u nf=2 buffer=3.5
 Xsi outp outn gpi gni ci 0 switch w=6u ng=3
 
-* 1 lsb cell, one finger of a unit
-Xb cb vbn vbc 0 finger
-xlatch19 line clk clkb gpb gnb vdd 0 latch wn=0.25u wp=1u nf=1 buffer=1.8
+* 1 lsb cell, one finger of a unit, typed here because the drawn bias that holds
+* the finger subcircuit is simulated from its flat extraction
+XMCB cb vbc nb 0 sg13_lv_nmos w=2.5u l=0.2u ng=1
+XMSB nb vbn 0 0 sg13_lv_nmos w=2.5u l=4u ng=1
+xlatch19 line clk clkb gpb gnb vdd 0 latch wn=0.25u wp=1u nf=1 buffer=1.2
 Xsb outp outn gpb gnb cb 0 switch w=1.5u ng=1
 
 * lowest vds - vdsat of the cascodes and sources, every cell weight
@@ -49,8 +51,8 @@ let msb_cascode = @n.xu1.xmc1.nsg13_lv_nmos[vds] - @n.xu1.xmc1.nsg13_lv_nmos[vds
 let msb_source = @n.xu1.xms1.nsg13_lv_nmos[vds] - @n.xu1.xms1.nsg13_lv_nmos[vdss]
 let isb_cascode = @n.xu5.xmc1.nsg13_lv_nmos[vds] - @n.xu5.xmc1.nsg13_lv_nmos[vdss]
 let isb_source = @n.xu5.xms1.nsg13_lv_nmos[vds] - @n.xu5.xms1.nsg13_lv_nmos[vdss]
-let lsb_cascode = @n.xb.xmc.nsg13_lv_nmos[vds] - @n.xb.xmc.nsg13_lv_nmos[vdss]
-let lsb_source = @n.xb.xms.nsg13_lv_nmos[vds] - @n.xb.xms.nsg13_lv_nmos[vdss]
+let lsb_cascode = @n.xmcb.nsg13_lv_nmos[vds] - @n.xmcb.nsg13_lv_nmos[vdss]
+let lsb_source = @n.xmsb.nsg13_lv_nmos[vds] - @n.xmsb.nsg13_lv_nmos[vdss]
 let margins = vector(6)
 let margins[0] = msb_cascode
 let margins[1] = msb_source

@@ -8,6 +8,10 @@ Vddd vddd 0 {vddd}
 Iref vdd iref 62.5u
 Rref vdd iref 100meg
 
+* 300 Newton iterations before gmin stepping, which failed for 1 fast_hot mismatch
+* sample in 100 at code 255
+.option itl1=300
+
 * static inputs through their source impedance
 Vcode code 0 255
 * clock held low so the latches are transparent
@@ -80,6 +84,49 @@ Vn18 ioutn dn18 0
 Xswitch19 dp19 dn19 gp19 gn19 cell19 0 switch w=1.5u ng=1
 Vp19 ioutp dp19 0
 Vn19 ioutn dn19 0
+* a path from every sensed drain to its rail, which carries no current across its
+* zero-volt source; without it an off pair's drains left the first Newton matrix
+* singular, and fast_hot mismatch samples found no operating point
+Rsp0 ioutp dp0 1meg
+Rsn0 ioutn dn0 1meg
+Rsp1 ioutp dp1 1meg
+Rsn1 ioutn dn1 1meg
+Rsp2 ioutp dp2 1meg
+Rsn2 ioutn dn2 1meg
+Rsp3 ioutp dp3 1meg
+Rsn3 ioutn dn3 1meg
+Rsp4 ioutp dp4 1meg
+Rsn4 ioutn dn4 1meg
+Rsp5 ioutp dp5 1meg
+Rsn5 ioutn dn5 1meg
+Rsp6 ioutp dp6 1meg
+Rsn6 ioutn dn6 1meg
+Rsp7 ioutp dp7 1meg
+Rsn7 ioutn dn7 1meg
+Rsp8 ioutp dp8 1meg
+Rsn8 ioutn dn8 1meg
+Rsp9 ioutp dp9 1meg
+Rsn9 ioutn dn9 1meg
+Rsp10 ioutp dp10 1meg
+Rsn10 ioutn dn10 1meg
+Rsp11 ioutp dp11 1meg
+Rsn11 ioutn dn11 1meg
+Rsp12 ioutp dp12 1meg
+Rsn12 ioutn dn12 1meg
+Rsp13 ioutp dp13 1meg
+Rsn13 ioutn dn13 1meg
+Rsp14 ioutp dp14 1meg
+Rsn14 ioutn dn14 1meg
+Rsp15 ioutp dp15 1meg
+Rsn15 ioutn dn15 1meg
+Rsp16 ioutp dp16 1meg
+Rsn16 ioutn dn16 1meg
+Rsp17 ioutp dp17 1meg
+Rsn17 ioutn dn17 1meg
+Rsp18 ioutp dp18 1meg
+Rsn18 ioutn dn18 1meg
+Rsp19 ioutp dp19 1meg
+Rsn19 ioutn dn19 1meg
 
 * loads
 Vmp outp ioutp 0

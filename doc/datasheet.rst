@@ -393,23 +393,23 @@ Output and reference pins
      - the same
    * - output capacitance, output without current
      - code 0 on IOUTP or 255 on IOUTN, 10 and 100 MHz, both ranges
-     - 0.509
-     - 0.517
-     - 0.526
+     - 0.798
+     - 0.817
+     - 0.838
      - pF
      - outcap bench; three corners
    * - output capacitance, output at full scale
      - code 255 on IOUTP or 0 on IOUTN, RANGE = 1, 10 MHz / 100 MHz
-     - 0.615 / 0.608
-     - 0.628 / 0.621
-     - 0.643 / 0.635
+     - 0.882 / 0.875
+     - 0.887 / 0.880
+     - 0.893 / 0.885
      - pF
      - the same
    * - output capacitance, output at full scale
      - the same, RANGE = 0
-     - 0.592 / 0.589
-     - 0.604 / 0.601
-     - 0.618 / 0.614
+     - 0.860 / 0.857
+     - 0.864 / 0.861
+     - 0.871 / 0.867
      - pF
      - the same
    * - IREF pin voltage
@@ -446,21 +446,21 @@ full-scale drop to VDD, and the lowest vds - vdsat left in it is 6.4 mV
 The capacitances and the IREF pin voltage come from the outcap bench, which
 no row judges: ``signoff sim signoff/huesteer.toml outcap --corner
 typical,slow_cold,fast_hot --samples 0 --at high_range=0,1 -j 2`` on commit
-15cce0d with ``benches/outcap.sp`` and its bench entry added, in a clean
-clone. The bench holds the code with CLK low, loads each output with 50 ohm
+3578f81. The bench holds the code with CLK low, loads each output with 50 ohm
 to VDD, drives one pin at a time with an AC current and takes the
 capacitance from the imaginary part of the admittance, 1 / v(pin). It
-simulates the core with the capacitance-only extraction of the drawn array,
-the schematic switch pairs, latches, clock buffer and bias, and an estimate
-of 40 fF for each output rail. The same bench at typical on commit d5a9ccd,
-where the switch pairs are a schematic cell of their own
-(``circuits/switchrow.spice``), read the same figures to five digits. The
-output capacitance will change once the switch row is drawn and extracted,
-because its drain wiring is not yet in the netlist. At 1 MHz the output at
-full scale reads 0.78 to 1.12 pF, and the output without current reads as at
-10 MHz. The IREF figures are taken with the ideal source of the other
-benches, 62.5 uA in parallel with 100 Mohm, and the pin sits closer to VDD
-than with the PMOS mirror of the power-up bench (static characteristics).
+simulates the core with the capacitance-only extractions of the drawn array,
+switch row and bias, and the schematic latches and clock buffer. About 88 fF
+of each output's figure is not in the layout: the extraction writes a zero
+source area for the neutralizers, whose source and drain are one output, and
+the device model then counts that diffusion a second time (design note
+Neutralizers in the switch row's extraction). The schematic switch row with
+an estimated 40 fF of rail read 0.509 to 0.643 pF (the same bench on commit
+15cce0d). At 1 MHz the output at full scale reads 1.05 to 1.37 pF, and the
+output without current reads as at 10 MHz. The IREF figures are taken with
+the ideal source of the other benches, 62.5 uA in parallel with 100 Mohm,
+and the pin sits closer to VDD than with the PMOS mirror of the power-up
+bench (static characteristics).
 
 Digital inputs
 ~~~~~~~~~~~~~~
@@ -534,9 +534,9 @@ drives the range decode inverter and three pull-down NMOS in the bias (NMOS
      - outcap bench; three corners
    * - input capacitance
      - RANGE = 0 / RANGE = 1, 10 MHz
-     - 4.13 / 4.89
-     - 4.20 / 5.01
-     - 4.27 / 5.15
+     - 14.2 / 14.8
+     - 14.2 / 14.8
+     - 14.3 / 14.9
      - fF
      - the same
 
@@ -544,8 +544,10 @@ The levels are the usual CMOS fractions and were not characterised. Every
 bench drives CLK and RANGE from rail to rail, and the whole-circuit benches
 read D and RST_N through ideal thresholds at VDDD / 2, so no level between
 the rails was simulated. A source of D and RST_N must swing to VDDD, and a
-source of CLK and RANGE to VDD. The wiring of the whole circuit between the
-pins and the decoder and clock buffer is not drawn yet and is not included.
+source of CLK and RANGE to VDD. RANGE's figure holds the drawn bias's own
+wiring to its range inverter and switches, about 10 fF of it. The wiring of
+the whole circuit between the pins and the decoder, clock buffer and bias is
+not drawn yet and is not included.
 
 Dynamic characteristics
 ~~~~~~~~~~~~~~~~~~~~~~~

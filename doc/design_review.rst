@@ -295,24 +295,30 @@ or run that covers it.
      - Power had no maximum, and the decoder's VDDD power none at all.
      - minor
      - The power bench also runs at fast_hot, where the supply power is
-       largest. The decoder's power comes from the flow's power report once
-       the datasheet gives it.
-     - project rows ``power_high_fast_hot`` and ``power_low_fast_hot``
+       largest. The decoder's VDDD power comes from the flow's power report
+       with random codes, and the datasheet gives it.
+     - project rows ``power_high_fast_hot`` and ``power_low_fast_hot``; the
+       flow bench's ``power_slow_mw`` and ``power_fast_mw``
    * - P5
      - Drawing the switch row breaks every bench that probes a switch device,
        because an extracted block is flattened and renumbered.
      - serious
-     - The glitch and model benches read gate lines and drain-net currents at
-       ports. The linearity and fullscale benches move to the extracted array
-       with schematic switch pairs before the row is drawn.
-     - glitch and model benches; the linearity and fullscale benches move
-       with the drawn switch row
+     - The switch pairs are a leaf cell of their own, the switch row, which
+       the core includes beside the rest of the core (bias, array, clock
+       buffer and latches). The glitch, settling and model benches read gate
+       lines and drain-net currents at the core's nets and the row's ports.
+       The linearity and fullscale benches hold the rest of the core with the
+       schematic switch pairs, each drain read through a source of its own.
+     - linearity, fullscale, glitch, settling and model benches, run on the
+       extracted switch row; pytest cases that the benches' switch sizes are
+       the row's
    * - P6
      - The bias's circuit fault patches the netlist only, so it stops working
        once the bias is drawn.
      - minor
      - The patch changes the layout script's finger too and rebuilds the GDS.
-     - planted fault ``bias_finger`` once the bias is drawn
+     - planted fault ``bias_finger`` in ``signoff/huesteer.toml``, with its
+       build step, on the drawn bias
    * - P7
      - With IREF from a PMOS mirror, recovery alone cannot fail the
        unrepaired bias, because the mirror clamps the pin near VDD.
@@ -353,5 +359,6 @@ or run that covers it.
        the layout's feedthrough path is gate lines crossing the opposite rail.
      - minor
      - The drawn switch row's own row is the differential charge of one MSB
-       pair's gate swing.
-     - the switch row's configuration, once the row is drawn
+       pair's gate swing, at most 1.2 times the schematic row's largest
+       figure.
+     - project row ``row_charge`` in ``signoff/switchrow.toml``

@@ -565,6 +565,69 @@ whole sweep needs about 90 CPU minutes, or 15 minutes at six runs at a time.
 Results
 ~~~~~~~
 
+On the drawn bias
+^^^^^^^^^^^^^^^^^
+
+``make mismatch MISMATCH_SAMPLES=100 MISMATCH_CORNERS="slow_cold fast_hot"``
+ran on commit d9eb330, with the extracted array and bias and the schematic
+switch pairs, in 32.3 minutes and 128 CPU minutes at five runs at a time.
+Linearity is the low range. One fast_hot linearity run (sample 95) found no
+operating point at code 255, so the summary refused that corner (design note
+Linearity operating point with sensed drains). The linearity bench was then
+given its fix, and its fast_hot samples were run again with ``signoff sim
+signoff/huesteer.toml linearity --samples 100 --corner fast_hot --at
+high_range=0`` (9.8 minutes, 28.6 CPU minutes at three runs at a time). The
+slow_cold linearity runs are those of the first deck, whose readings the
+resistors of the fix do not move (the 100 slow_cold samples, run again with
+them, read the same to every printed digit). ``python3 -m huesteer.sweep``
+read these four runs. No sample misses a limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - row
+     - mean
+     - sigma
+     - worst (sample)
+   * - slow_cold
+     - dnl
+     - 0.193 LSB
+     - 0.052 LSB
+     - 0.326 LSB (14)
+   * - slow_cold
+     - inl
+     - 0.259 LSB
+     - 0.085 LSB
+     - 0.461 LSB (74)
+   * - slow_cold
+     - range ratio
+     - 4.015
+     - 0.016
+     - 4.058 (91)
+   * - fast_hot
+     - dnl
+     - 0.136 LSB
+     - 0.037 LSB
+     - 0.232 LSB (14)
+   * - fast_hot
+     - inl
+     - 0.183 LSB
+     - 0.059 LSB
+     - 0.327 LSB (74)
+   * - fast_hot
+     - range ratio
+     - 3.994
+     - 0.011
+     - 3.968 (23)
+
+The range ratio now sits 4.2 sigma from its upper limit at slow_cold and 6.6
+sigma from its lower limit at fast_hot, against 3.4 sigma from the lower
+limit in the 30 samples below, taken before the trim finger.
+
+Before the trim finger
+^^^^^^^^^^^^^^^^^^^^^^
+
 ``make mismatch`` ran on the extracted array with the circuits of commit
 6823427 (the runs started on commit aee82b6 while the latch's output stage was
 being buffered, a change that the DC benches, with the latches transparent,

@@ -72,3 +72,14 @@ def test_static_benches_hold_the_switch_row_sizes():
     expected = {k: {"w": row[f"XMP{k}"][1]["w"], "ng": row[f"XMP{k}"][1]["ng"]} for k in range(20)}
     for deck in ("benches/linearity.sp", "benches/fullscale.sp"):
         assert bench_switches(deck) == expected, deck
+
+
+def test_headroom_finger_follows_the_unit():
+    unit = devices("circuits/unit.spice", "unit")
+    found = {}
+    for line in (ROOT / "benches/headroom.sp").read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0] in ("XMCB", "XMSB"):
+            found[fields[0]] = dict(field.split("=") for field in fields if "=" in field)
+    assert found["XMCB"] == unit["XMC1"][1]
+    assert found["XMSB"] == unit["XMS1"][1]
