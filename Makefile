@@ -111,11 +111,13 @@ powerup: rtl layout
 	$(SIGNOFF) sim signoff/huesteer.toml powerup --corner typical,slow_cold,fast_hot --samples 0 \
 		--at high_range=0,1 -j 6 --out $(POWERUP_OUT)
 
-# datasheet plots, redrawn from the records of the last whole signoff run, and the drawn array
+# datasheet plots, redrawn from the records of the last whole signoff run, and the drawn blocks
 DATASHEET_RUN ?= build/signoff/huesteer
 datasheet: layout
 	$(PYTHON) -m huesteer.plots $(DATASHEET_RUN) doc --spectrum $(DATASHEET_RUN)/spec/model/typical/model_samples.txt
 	klayout -zz -r layout/render.py -rd gds=build/layout/array.gds -rd png=doc/array_layout.png
+	klayout -zz -r layout/render.py -rd gds=build/layout/switchrow.gds -rd png=doc/switchrow_layout.png -rd width=1000
+	klayout -zz -r layout/render.py -rd gds=build/layout/bias.gds -rd png=doc/bias_layout.png
 
 pending:
 	@cat signoff/pending

@@ -282,15 +282,18 @@ or run that covers it.
        note Range ratio below 4 without mismatch).
      - fullscale bench without mismatch at the three corners and at ff,
        1.08 V, 85 C (crossing run); the 100-sample sweep at slow_cold and
-       fast_hot is run on the drawn bias
+       fast_hot on the drawn bias, 3.968 to 4.058 (verification document,
+       Mismatch sweep)
    * - R23
      - VDD and VDDD were never apart, and the glitch reads 0.748 pV s at VDD
        1.08 V with VDDD 1.32 V.
      - minor
      - Two split-supply crossing corners, ss at 85 C with VDD 1.08 V and
        VDDD 1.32 V, and ff at -40 C with VDD 1.32 V and VDDD 1.08 V.
-     - ``make crossing`` runs the settling, glitch and dac benches there;
-       the runs are made on the drawn switch row and bias
+     - ``make crossing`` runs the settling, glitch and dac benches there,
+       run on the drawn array, switch row and bias (verification document,
+       Crossing corners); the low range's dynamic spur misses at
+       ``ss_hot_split`` as at typical and slow_cold
    * - R24
      - Power had no maximum, and the decoder's VDDD power none at all.
      - minor

@@ -441,6 +441,151 @@ CPU minutes.
 Crossing corners
 ----------------
 
+On the drawn circuit
+~~~~~~~~~~~~~~~~~~~~
+
+The crossing corners were run again with the array, the switch row and the
+bias extracted, on commit 3578f81 (the headroom runs on 0793b6e, whose bench
+no longer needs the bias's schematic). The commands were ``signoff sim
+build/crossing/huesteer.toml headroom linearity noise --corner C --samples 0
+--at high_range=0,1``, ``signoff sim build/crossing/huesteer.toml settling``
+with the same options, ``signoff sim build/crossing/huesteer.toml fullscale
+recovery --corner C --samples 0`` and ``signoff sim
+build/crossing/huesteer.toml fullscale --corner ff_1v08_hot --samples 30``,
+for the six corners below, which is what ``make crossing`` runs. Figures are
+low range / high range where the bench runs both, and the headroom's least
+value is taken over 0.8, 1.0 and 1.2 times IREF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - headroom at 62.5 uA (mV)
+     - headroom, least over 50 to 75 uA (mV)
+     - supply sensitivity (%/V)
+     - settling (ns)
+     - deepest common-node dip (mV)
+     - wrong-way peak (%)
+     - noise at 100 kHz, code 128, high (pA/rtHz)
+     - noise at 100 kHz, code 255, high / low (pA/rtHz)
+     - recovery (us)
+     - range ratio
+   * - ``ss_1v08_hot`` (ss, 1.08 V, 85 C, passives wcs)
+     - 68.0 / 36.4
+     - 54.3 / 6.57
+     - 0.43 / 1.89
+     - 1.90 / 1.48
+     - 29.8 / 23.8
+     - 1.43 / 0.51
+     - 19.4
+     - 241 / 103
+     - 3.78
+     - 4.004
+   * - ``ff_1v08_hot`` (ff, 1.08 V, 85 C, passives bcs)
+     - 97.2 / 92.2
+     - 83.5 / 50.8
+     - 1.40 / 1.44
+     - 1.61 / 1.14
+     - 27.1 / 25.6
+     - 1.08 / 0.36
+     - 19.2
+     - 235 / 98.5
+     - 3.19
+     - 3.994
+   * - ``ss_cold_bcs`` (ss, 1.08 V, -40 C, passives bcs)
+     - 16.0 / 26.2
+     - 6.45 / 16.1
+     - -0.02 / 2.04
+     - 1.79 / 1.42
+     - 29.6 / 23.0
+     - 1.90 / 0.71
+     - 20.3
+     - 263 / 110
+     - 2.96
+     - 4.014
+   * - ``ff_cold_wcs`` (ff, 1.32 V, -40 C, passives wcs)
+     - 57.1 / 72.3
+     - 46.9 / 60.1
+     - 1.19 / 1.14
+     - 1.30 / 0.69
+     - 26.4 / 34.9
+     - 1.39 / 0.43
+     - 20.1
+     - 290 / 123
+     - 3.85
+     - 4.015
+   * - ``tt_wcs`` (tt, 1.2 V, 25 C, passives wcs)
+     - 65.5 / 82.9
+     - 53.4 / 69.2
+     - 1.05 / 1.37
+     - 1.53 / 1.05
+     - 29.3 / 31.6
+     - 1.34 / 0.47
+     - 19.9
+     - 266 / 113
+     - 3.79
+     - 4.012
+   * - ``tt_bcs`` (tt, 1.2 V, 25 C, passives bcs)
+     - 65.5 / 83.0
+     - 53.5 / 69.2
+     - 1.23 / 1.35
+     - 1.53 / 1.05
+     - 29.4 / 31.6
+     - 1.34 / 0.47
+     - 19.9
+     - 251 / 105
+     - 3.00
+     - 4.012
+
+Every row is met at every crossing corner except the stretch row
+``noise_fullscale``, as at the CI corners. Linearity without mismatch stays
+under 0.001 LSB. The range ratio with 30 fixed-seed mismatch samples at
+``ff_1v08_hot`` reads 3.9684 to 4.016, sigma 0.0105. Split supplies follow.
+
+With VDD and VDDD apart, ``signoff sim build/crossing/huesteer.toml dac
+settling glitch --corner ss_hot_split,ff_cold_split --samples 0 --at
+high_range=0,1`` on commit 3578f81 read, low range / high range:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - settling (ns)
+     - deepest common-node dip (mV)
+     - wrong-way peak (%)
+     - glitch, major carries (pV s)
+     - glitch, 0 to 16 and 16 to 32 (pV s)
+     - gate skew (ps)
+     - dynamic spur (dBc)
+     - full-scale error (%)
+   * - ``ss_hot_split`` (ss, 85 C, VDD 1.08 V, VDDD 1.32 V)
+     - 1.90 / 1.48
+     - 29.8 / 23.8
+     - 1.43 / 0.52
+     - 0.057 / 0.188
+     - 0.313 / 0.106
+     - 25.0 / 25.8
+     - -61.4 / -66.8
+     - 0.671 / 0.562
+   * - ``ff_cold_split`` (ff, -40 C, VDD 1.32 V, VDDD 1.08 V)
+     - 1.30 / 0.71
+     - 26.3 / 34.7
+     - 1.39 / 0.44
+     - 0.040 / 0.105
+     - 0.312 / 0.092
+     - 9.0 / 8.9
+     - -66.1 / -67.9
+     - 0.380 / 0.045
+
+The low range's dynamic spur misses -66 dBc at ``ss_hot_split``, as it does
+at typical and slow_cold (``signoff/pending``, design note Dynamic spur on the
+drawn switch row), and meets it by 0.1 dB at ``ff_cold_split``. Every other
+row is met. The gate skew of 25 ps at ``ss_hot_split`` is the 1 LSB cell's,
+whose latch trim was set at typical.
+
+Before the switch drive and bias changes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
 Outside CI, each block's shortest bench ran once without mismatch at the
 crossing corners of ``signoff/crossing/corners.toml``, appended to a copy of
 ``signoff/huesteer.toml``, on commit 6823427 with the extracted array. The
