@@ -189,6 +189,13 @@ their own mean so that the bias's own shift, a gain error, drops out. A seed
 passes when its largest INL is at most 1.0 LSB and its largest DNL at most 0.7
 LSB in both ranges.
 
+``make longrun`` ran again on commit 3578f81, with the array, switch row and
+bias extracted in the model bench's runs, in 34.5 minutes and 37 CPU minutes
+beside other runs. Every one of the 200 seeds meets both limits in both
+ranges at every corner (yield 100 %). The largest INL of any seed is 0.559
+LSB and the largest DNL 0.352 LSB, both at slow_cold in the low range, with
+a unit sigma of 0.870 % there. The table below is the earlier run.
+
 ``make longrun`` ran on commit 378beb0 with the extracted array in 14.0
 minutes and 18 CPU minutes. Every one of the 200 seeds meets both limits in
 both ranges at every corner. The INL and DNL columns are the mean plus three
