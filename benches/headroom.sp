@@ -2,6 +2,7 @@ huesteer unit and switch headroom at code 255 with the output at its lowest
 .include circuits/unit.spice
 .include circuits/switch.spice
 .include circuits/latch.spice
+.include circuits/offlevel.spice
 
 * supplies and reference, IREF scaled over its specified range
 * the supply and both outputs ride on Vstep, which the sensitivity run moves
@@ -12,6 +13,7 @@ Rref vdd iref 100meg
 Vrange ranges 0 {vdd * high_range}
 Rrange ranges range 1k
 Xbias iref range vbn vbc vdd 0 bias
+Xoff voff voff vbn vbc vdd 0 offlevel
 
 * outputs at code 255, the on side 255 I_LSB below the supply through 50 ohm
 Vlow outp step {vdd - 50 * 255 * 62.5u * iref_scale / (8 + 24 * (1 - high_range))}
@@ -29,19 +31,19 @@ Xu1 cm vbn vbc 0 unit
 Xu2 cm vbn vbc 0 unit
 Xu3 cm vbn vbc 0 unit
 Xu4 cm vbn vbc 0 unit
-xlatch0 line clk clkb gpm gnm vdd 0 latch wn=4u wp=16u nf=8 buffer=3
+xlatch0 line clk clkb gpm gnm voff vdd 0 latch wp=8u nf=4 wd=1.5u wc=1u buffer=3
 Xsm outp outn gpm gnm cm 0 switch w=24u ng=12
 
 * isb cell
 Xu5 ci vbn vbc 0 unit
-xlatch15 line clk clkb gpi gni vdd 0 latch wn=1u wp=4u nf=2 buffer=3.5
+xlatch15 line clk clkb gpi gni voff vdd 0 latch wp=2u nf=1 wd=0.75u wc=0.5u buffer=2.3
 Xsi outp outn gpi gni ci 0 switch w=6u ng=3
 
 * 1 lsb cell, one finger of a unit, typed here because the drawn bias that holds
 * the finger subcircuit is simulated from its flat extraction
 XMCB cb vbc nb 0 sg13_lv_nmos w=2.5u l=0.2u ng=1
 XMSB nb vbn 0 0 sg13_lv_nmos w=2.5u l=4u ng=1
-xlatch19 line clk clkb gpb gnb vdd 0 latch wn=0.25u wp=1u nf=1 buffer=1.2
+xlatch19 line clk clkb gpb gnb voff vdd 0 latch wp=0.4u nf=1 wd=0.75u wc=0.5u buffer=1
 Xsb outp outn gpb gnb cb 0 switch w=1.5u ng=1
 
 * lowest vds - vdsat of the cascodes and sources, every cell weight

@@ -11,6 +11,9 @@ xswitchrow ioutp ioutn gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 gp8 gp9 gp10 gp11 gp12 gp
 xbias iref range vbn vbc vdd vss bias
 xarray cell0 cell1 cell2 cell3 cell4 cell5 cell6 cell7 cell8 cell9 cell10 cell11 cell12 cell13 cell14 cell15 cell16 cell17 cell18 cell19 vbn vbc vss array
 
+* switch-gate off level, shared by the 20 latches
+xofflevel voff voff vbn vbc vdd vss offlevel
+
 * clock
 xclock clk clkl clklb clkd vdd vss clock
 
@@ -20,24 +23,24 @@ xclock clk clkl clklb clkd vdd vss clock
 * about 10 ps and the carries do not see the smaller cells turn first. The
 * binary latches' trims are set against the drawn row's gate lines, which add
 * a quarter to their switches' gate load.
-xlatch0 line0 clkl clklb gp0 gn0 vdd vss latch wn=4u wp=16u nf=8 buffer=3
-xlatch1 line1 clkl clklb gp1 gn1 vdd vss latch wn=4u wp=16u nf=8 buffer=3
-xlatch2 line2 clkl clklb gp2 gn2 vdd vss latch wn=4u wp=16u nf=8 buffer=3
-xlatch3 line3 clkl clklb gp3 gn3 vdd vss latch wn=4u wp=16u nf=8 buffer=3
-xlatch4 line4 clkl clklb gp4 gn4 vdd vss latch wn=4u wp=16u nf=8 buffer=3
-xlatch5 line5 clkl clklb gp5 gn5 vdd vss latch wn=4u wp=16u nf=8 buffer=3
-xlatch6 line6 clkl clklb gp6 gn6 vdd vss latch wn=4u wp=16u nf=8 buffer=3
-xlatch7 line7 clkl clklb gp7 gn7 vdd vss latch wn=4u wp=16u nf=8 buffer=3
-xlatch8 line8 clkl clklb gp8 gn8 vdd vss latch wn=4u wp=16u nf=8 buffer=3
-xlatch9 line9 clkl clklb gp9 gn9 vdd vss latch wn=4u wp=16u nf=8 buffer=3
-xlatch10 line10 clkl clklb gp10 gn10 vdd vss latch wn=4u wp=16u nf=8 buffer=3
-xlatch11 line11 clkl clklb gp11 gn11 vdd vss latch wn=4u wp=16u nf=8 buffer=3
-xlatch12 line12 clkl clklb gp12 gn12 vdd vss latch wn=4u wp=16u nf=8 buffer=3
-xlatch13 line13 clkl clklb gp13 gn13 vdd vss latch wn=4u wp=16u nf=8 buffer=3
-xlatch14 line14 clkl clklb gp14 gn14 vdd vss latch wn=4u wp=16u nf=8 buffer=3
-xlatch15 line15 clkl clklb gp15 gn15 vdd vss latch wn=1u wp=4u nf=2 buffer=3.5
-xlatch16 line16 clkl clklb gp16 gn16 vdd vss latch wn=1u wp=4u nf=2 buffer=3.5
-xlatch17 line17 clkl clklb gp17 gn17 vdd vss latch wn=1u wp=4u nf=2 buffer=3.5
-xlatch18 line18 clkl clklb gp18 gn18 vdd vss latch wn=0.5u wp=2u nf=1 buffer=1.8
-xlatch19 line19 clkl clklb gp19 gn19 vdd vss latch wn=0.25u wp=1u nf=1 buffer=1.2
+xlatch0 line0 clkl clklb gp0 gn0 voff vdd vss latch wp=8u nf=4 wd=1.5u wc=1u buffer=3
+xlatch1 line1 clkl clklb gp1 gn1 voff vdd vss latch wp=8u nf=4 wd=1.5u wc=1u buffer=3
+xlatch2 line2 clkl clklb gp2 gn2 voff vdd vss latch wp=8u nf=4 wd=1.5u wc=1u buffer=3
+xlatch3 line3 clkl clklb gp3 gn3 voff vdd vss latch wp=8u nf=4 wd=1.5u wc=1u buffer=3
+xlatch4 line4 clkl clklb gp4 gn4 voff vdd vss latch wp=8u nf=4 wd=1.5u wc=1u buffer=3
+xlatch5 line5 clkl clklb gp5 gn5 voff vdd vss latch wp=8u nf=4 wd=1.5u wc=1u buffer=3
+xlatch6 line6 clkl clklb gp6 gn6 voff vdd vss latch wp=8u nf=4 wd=1.5u wc=1u buffer=3
+xlatch7 line7 clkl clklb gp7 gn7 voff vdd vss latch wp=8u nf=4 wd=1.5u wc=1u buffer=3
+xlatch8 line8 clkl clklb gp8 gn8 voff vdd vss latch wp=8u nf=4 wd=1.5u wc=1u buffer=3
+xlatch9 line9 clkl clklb gp9 gn9 voff vdd vss latch wp=8u nf=4 wd=1.5u wc=1u buffer=3
+xlatch10 line10 clkl clklb gp10 gn10 voff vdd vss latch wp=8u nf=4 wd=1.5u wc=1u buffer=3
+xlatch11 line11 clkl clklb gp11 gn11 voff vdd vss latch wp=8u nf=4 wd=1.5u wc=1u buffer=3
+xlatch12 line12 clkl clklb gp12 gn12 voff vdd vss latch wp=8u nf=4 wd=1.5u wc=1u buffer=3
+xlatch13 line13 clkl clklb gp13 gn13 voff vdd vss latch wp=8u nf=4 wd=1.5u wc=1u buffer=3
+xlatch14 line14 clkl clklb gp14 gn14 voff vdd vss latch wp=8u nf=4 wd=1.5u wc=1u buffer=3
+xlatch15 line15 clkl clklb gp15 gn15 voff vdd vss latch wp=2u nf=1 wd=0.75u wc=0.5u buffer=2.3
+xlatch16 line16 clkl clklb gp16 gn16 voff vdd vss latch wp=2u nf=1 wd=0.75u wc=0.5u buffer=2.3
+xlatch17 line17 clkl clklb gp17 gn17 voff vdd vss latch wp=2u nf=1 wd=0.75u wc=0.5u buffer=2.3
+xlatch18 line18 clkl clklb gp18 gn18 voff vdd vss latch wp=1u nf=1 wd=0.75u wc=0.5u buffer=1.4
+xlatch19 line19 clkl clklb gp19 gn19 voff vdd vss latch wp=0.4u nf=1 wd=0.75u wc=0.5u buffer=1
 .ends core_sources

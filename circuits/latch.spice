@@ -1,8 +1,8 @@
 * huesteer switch-drive latch
-.subckt latch d clk clkb qp qn vdd vss wn=1u wp=4u nf=2 buffer=1
-* wn and wp (nf fingers) size the output stage for the switch it drives. The
-* nand buffers and the feedback delay scale with buffer, which is also the
-* latch's delay trim: a larger buffer loads m and qp and delays the gates.
+.subckt latch d clk clkb qp qn voff vdd vss wp=2u nf=1 wd=0.74u wc=0.3u buffer=1
+* wp (nf fingers) sizes the output stage for the switch it drives, and wd the
+* nands that drive it. The buffers from m and mb scale with buffer, which is
+* also the latch's delay trim.
 
 * data complement
 XNI db d vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 $ delay_inverter slow_cold fo2
@@ -42,33 +42,53 @@ XND2 dn emb vss vss sg13_lv_nmos w={1.48u*buffer} l=0.13u ng=1 $ delay_inverter 
 XPD2 dn emb vdd vdd sg13_lv_pmos w={2.24u*buffer} l=0.13u ng=1 $ delay_inverter slow_cold fo2, into wp + wn of nand gate
 
 * switch drive
-* Each output is a three-input nand of its own input, the other output and
-* the other output delayed, so it falls only after the other has risen fully
-* and never while the other is low. The device gated by dp or dn sits next to
-* the output: with it lower in the stack, the inner nodes charge from the
-* rising gate and pull it 25 mV below the rail.
-XPP1 qp dp vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={nf} $ gmid_pmos slow_cold l=0.13 gm/id 3, 4 um per 6 um of switch, 0.43 mA into its 20 fF of gate
-XPP2 qp fn vdd vdd sg13_lv_pmos w={wn} l=0.13u ng=1 $ gmid_pmos slow_cold l=0.13 gm/id 3, holds qp while dp and dn are both high
-XPP3 qp qn vdd vdd sg13_lv_pmos w={wn} l=0.13u ng=1 $ gmid_pmos slow_cold l=0.13 gm/id 3, holds qp while dp and dn are both high
-XNP1 qp dp np1 vss sg13_lv_nmos w={wn} l=0.13u ng=1 $ gmid_nmos slow_cold l=0.13 gm/id 3, stack of three, 1 um per 6 um of switch to match the rise
-XNP2 np1 qn np2 vss sg13_lv_nmos w={wn} l=0.13u ng=1 $ gmid_nmos slow_cold l=0.13 gm/id 3, stack of three, 1 um per 6 um of switch to match the rise
-XNP3 np2 fn vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 $ gmid_nmos slow_cold l=0.13 gm/id 3, stack of three, 1 um per 6 um of switch to match the rise
-XPN1 qn dn vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={nf} $ gmid_pmos slow_cold l=0.13 gm/id 3, 4 um per 6 um of switch, 0.43 mA into its 20 fF of gate
-XPN2 qn fp vdd vdd sg13_lv_pmos w={wn} l=0.13u ng=1 $ gmid_pmos slow_cold l=0.13 gm/id 3, holds qn while dp and dn are both high
-XPN3 qn qp vdd vdd sg13_lv_pmos w={wn} l=0.13u ng=1 $ gmid_pmos slow_cold l=0.13 gm/id 3, holds qn while dp and dn are both high
-XNN1 qn dn nn1 vss sg13_lv_nmos w={wn} l=0.13u ng=1 $ gmid_nmos slow_cold l=0.13 gm/id 3, stack of three, 1 um per 6 um of switch to match the rise
-XNN2 nn1 qp nn2 vss sg13_lv_nmos w={wn} l=0.13u ng=1 $ gmid_nmos slow_cold l=0.13 gm/id 3, stack of three, 1 um per 6 um of switch to match the rise
-XNN3 nn2 fp vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 $ gmid_nmos slow_cold l=0.13 gm/id 3, stack of three, 1 um per 6 um of switch to match the rise
+* Each gate swings between vdd (on) and voff (off), so both output devices are
+* pmos: a pull-down to voff still has the whole gate voltage as vsg. A gate
+* falls only once its code has risen and its partner's copy (cp, cn) is up, so
+* it never falls before the partner is on. Each nand pair keeps its pull-up
+* and pull-down from conducting together, which would dump vdd current into
+* voff.
+XNEP1 nep cn nep1 vss sg13_lv_nmos w={2*wd} l=0.13u ng=1 $ stack of two, copy on top for the last edge
+XNEP2 nep1 dp vss vss sg13_lv_nmos w={2*wd} l=0.13u ng=1 $ stack of two
+XPEP1 nep dp vdd vdd sg13_lv_pmos w={wd} l=0.13u ng=1 $ delay_inverter slow_cold fo2
+XPEP2 nep cn vdd vdd sg13_lv_pmos w={wd} l=0.13u ng=1 $ delay_inverter slow_cold fo2
+XNUP1 pup nep pup1 vss sg13_lv_nmos w={2*wd} l=0.13u ng=1 $ stack of two into the pull-up gate
+XNUP2 pup1 pdp vss vss sg13_lv_nmos w={2*wd} l=0.13u ng=1 $ stack of two into the pull-up gate
+XPUP1 pup nep vdd vdd sg13_lv_pmos w={2*wd} l=0.13u ng=1 $ fast release of the pull-up
+XPUP2 pup pdp vdd vdd sg13_lv_pmos w={2*wd} l=0.13u ng=1 $ fast release of the pull-up
+XNWP1 pdp pup nwp1 vss sg13_lv_nmos w={3*wd} l=0.13u ng=1 $ stack of three into the pull-down gate, pull-up release on top
+XNWP2 nwp1 dp nwp2 vss sg13_lv_nmos w={3*wd} l=0.13u ng=1 $ stack of three into the pull-down gate
+XNWP3 nwp2 cn vss vss sg13_lv_nmos w={3*wd} l=0.13u ng=1 $ stack of three into the pull-down gate
+XPWP1 pdp dp vdd vdd sg13_lv_pmos w={2*wd} l=0.13u ng=1 $ fast release of the pull-down
+XPWP2 pdp cn vdd vdd sg13_lv_pmos w={2*wd} l=0.13u ng=1 $ fast release of the pull-down
+XPWP3 pdp pup vdd vdd sg13_lv_pmos w={2*wd} l=0.13u ng=1 $ fast release of the pull-down
+XPUQ qp pup vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={nf} $ gmid_pmos slow_cold l=0.13, a third of the switch width lifts its gate line by the swing in about 50 ps
+XPDQ voff pdp qp vdd sg13_lv_pmos w={wp} l=0.13u ng={nf} $ as the pull-up, vsg is the gate voltage itself
+XNEN1 nen cp nen1 vss sg13_lv_nmos w={2*wd} l=0.13u ng=1 $ as the qp side
+XNEN2 nen1 dn vss vss sg13_lv_nmos w={2*wd} l=0.13u ng=1
+XPEN1 nen dn vdd vdd sg13_lv_pmos w={wd} l=0.13u ng=1
+XPEN2 nen cp vdd vdd sg13_lv_pmos w={wd} l=0.13u ng=1
+XNUN1 pun nen pun1 vss sg13_lv_nmos w={2*wd} l=0.13u ng=1
+XNUN2 pun1 pdn vss vss sg13_lv_nmos w={2*wd} l=0.13u ng=1
+XPUN1 pun nen vdd vdd sg13_lv_pmos w={2*wd} l=0.13u ng=1
+XPUN2 pun pdn vdd vdd sg13_lv_pmos w={2*wd} l=0.13u ng=1
+XNWN1 pdn pun nwn1 vss sg13_lv_nmos w={3*wd} l=0.13u ng=1
+XNWN2 nwn1 dn nwn2 vss sg13_lv_nmos w={3*wd} l=0.13u ng=1
+XNWN3 nwn2 cp vss vss sg13_lv_nmos w={3*wd} l=0.13u ng=1
+XPWN1 pdn dn vdd vdd sg13_lv_pmos w={2*wd} l=0.13u ng=1
+XPWN2 pdn cp vdd vdd sg13_lv_pmos w={2*wd} l=0.13u ng=1
+XPWN3 pdn pun vdd vdd sg13_lv_pmos w={2*wd} l=0.13u ng=1
+XPUQN qn pun vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={nf} $ as XPUQ
+XPDQN voff pdn qn vdd sg13_lv_pmos w={wp} l=0.13u ng={nf} $ as XPDQ
 
-* feedback delay, skewed for a fast rise of fp and fn
-XNF1 qpb qp vss vss sg13_lv_nmos w={0.74u*buffer} l=0.13u ng=1 $ delay_inverter slow_cold fo2
-XPF1 qpb qp vdd vdd sg13_lv_pmos w={0.3u*buffer} l=0.13u ng=1 $ delay_inverter slow_cold fo2, skewed
-XNF2 fp qpb vss vss sg13_lv_nmos w={0.3u*buffer} l=0.13u ng=1 $ delay_inverter slow_cold fo2, skewed
-XPF2 fp qpb vdd vdd sg13_lv_pmos w={1.5u*buffer} l=0.13u ng=1 $ delay_inverter slow_cold fo2, into 2 wn of stack and hold
-XNG1 qnb qn vss vss sg13_lv_nmos w={0.74u*buffer} l=0.13u ng=1 $ delay_inverter slow_cold fo2
-XPG1 qnb qn vdd vdd sg13_lv_pmos w={0.3u*buffer} l=0.13u ng=1 $ delay_inverter slow_cold fo2, skewed
-XNG2 fn qnb vss vss sg13_lv_nmos w={0.3u*buffer} l=0.13u ng=1 $ delay_inverter slow_cold fo2, skewed
-XPG2 fn qnb vdd vdd sg13_lv_pmos w={1.5u*buffer} l=0.13u ng=1 $ delay_inverter slow_cold fo2, into 2 wn of stack and hold
+* full-swing copies of the gates
+* cp rises through a pmos scaled from the pull-up into a load scaled from the
+* gate line, so it trails qp's rise over the corners. Its nmos is strong, so
+* the interlock opens at once when the pull-up turns off.
+XPCP cp pup vdd vdd sg13_lv_pmos w={wc} l=0.13u ng=1 $ pull-up copy
+XNCP cp pup vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 $ delay_inverter slow_cold fo2
+XPCN cn pun vdd vdd sg13_lv_pmos w={wc} l=0.13u ng=1 $ pull-up copy
+XNCN cn pun vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 $ delay_inverter slow_cold fo2
 
 * estimated wire to the switch gates, about 10 um
 Cwp qp vss 2f
