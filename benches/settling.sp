@@ -11,14 +11,18 @@ Rref vdd iref 100meg
 Vclk clks 0 pulse(0 {vdd} 0 50p 50p 2.45n 5n)
 Rclk clks clk 50
 
-* code 0, then 255 launched after the rising edge at 10 ns, then 0 after 25 ns
-Vstep steps 0 pwl(0 0 10.5n 0 10.55n {vddd} 25.5n {vddd} 25.55n 0)
+* code 0, then 255 launched after the rising edge at 10 ns and 0 after 25 ns,
+* msb1 alone after 30 ns and off again after 35 ns, then 255 and 0 in turn
+* from 40 ns for the off level under toggling
+Vstep steps 0 pwl(0 0 10.5n 0 10.55n {vddd} 25.5n {vddd} 25.55n 0 40.5n 0 40.55n {vddd} 45.5n {vddd} 45.55n 0 50.5n 0 50.55n {vddd} 55.5n {vddd} 55.55n 0)
 Rstep steps step 50
+Vmsb msbs 0 pwl(0 0 10.5n 0 10.55n {vddd} 25.5n {vddd} 25.55n 0 30.5n 0 30.55n {vddd} 35.5n {vddd} 35.55n 0 40.5n 0 40.55n {vddd} 45.5n {vddd} 45.55n 0 50.5n 0 50.55n {vddd} 55.5n {vddd} 55.55n 0)
+Rmsb msbs msb 50
 Vrange ranges 0 {vdd * high_range}
 Rrange ranges range 1k
 
-* line drivers as in the decoder
-Xb0 l0 step vddd 0 sg13g2_buf_1
+* line drivers as in the decoder, msb1's from its own source
+Xb0 l0 msb vddd 0 sg13g2_buf_1
 Xb1 l1 step vddd 0 sg13g2_buf_1
 Xb2 l2 step vddd 0 sg13g2_buf_1
 Xb3 l3 step vddd 0 sg13g2_buf_1
@@ -49,9 +53,10 @@ Clp outp 0 2p
 Cln outn 0 2p
 
 .control
-save v(outp) v(outn) v(clk) v(xdut.cell0) v(xdut.cell1) v(xdut.cell2) v(xdut.cell3) v(xdut.cell4) v(xdut.cell5) v(xdut.cell6) v(xdut.cell7) v(xdut.cell8) v(xdut.cell9) v(xdut.cell10) v(xdut.cell11) v(xdut.cell12) v(xdut.cell13) v(xdut.cell14) v(xdut.cell15) v(xdut.cell16) v(xdut.cell17) v(xdut.cell18) v(xdut.cell19)
-tran 20p 40n
+save v(outp) v(outn) v(clk) v(msbs) v(steps) v(vddd) v(xdut.xsources.voff) v(xdut.cell0) v(xdut.cell1) v(xdut.cell2) v(xdut.cell3) v(xdut.cell4) v(xdut.cell5) v(xdut.cell6) v(xdut.cell7) v(xdut.cell8) v(xdut.cell9) v(xdut.cell10) v(xdut.cell11) v(xdut.cell12) v(xdut.cell13) v(xdut.cell14) v(xdut.cell15) v(xdut.cell16) v(xdut.cell17) v(xdut.cell18) v(xdut.cell19)
+tran 20p 62.7n
 let vdiff = v(outp) - v(outn)
-wrdata settling.txt vdiff v(clk) v(xdut.cell0) v(xdut.cell1) v(xdut.cell2) v(xdut.cell3) v(xdut.cell4) v(xdut.cell5) v(xdut.cell6) v(xdut.cell7) v(xdut.cell8) v(xdut.cell9) v(xdut.cell10) v(xdut.cell11) v(xdut.cell12) v(xdut.cell13) v(xdut.cell14) v(xdut.cell15) v(xdut.cell16) v(xdut.cell17) v(xdut.cell18) v(xdut.cell19)
+let code = (16 * v(msbs) + 239 * v(steps)) / v(vddd)
+wrdata settling.txt vdiff v(clk) code v(xdut.xsources.voff) v(xdut.cell0) v(xdut.cell1) v(xdut.cell2) v(xdut.cell3) v(xdut.cell4) v(xdut.cell5) v(xdut.cell6) v(xdut.cell7) v(xdut.cell8) v(xdut.cell9) v(xdut.cell10) v(xdut.cell11) v(xdut.cell12) v(xdut.cell13) v(xdut.cell14) v(xdut.cell15) v(xdut.cell16) v(xdut.cell17) v(xdut.cell18) v(xdut.cell19)
 .endc
 .end

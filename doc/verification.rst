@@ -33,12 +33,19 @@ Benches
    * - settling
      - core, 200 MHz clock, lines from kit buffers, 50 ohm and 2 pF on each
        output, both ranges
-     - full-scale steps up and down, timed from the falling CLK edge at the
-       pin; the steps are found from the held output levels at the falling
-       edges
+     - full-scale steps up and down, msb1 on and off alone, then four
+       periods of codes 0 and 255 in turn; timed from the falling CLK edge at
+       the pin, each change read from the code that the deck records
      - ``settle_ns``, ``cm_dip_mv`` and ``cm_rise_mv`` over all 20 common
        nodes, ``feedthrough_pct`` (the wrong-way peak over the full-scale
-       step, the larger of the two steps)
+       step) and ``overshoot_pct`` (the peak beyond the final value over the
+       step), each the larger of the two steps; ``delay_fullscale_ns`` and
+       ``delay_msb_ns``, the delay of an ideal step that leaves the same area
+       from the edge to the end of the code's window; ``off_level_mv``, the
+       largest excursion of the switches' off level from its mean over the
+       period before the step up, in the full-scale windows, and
+       ``off_shift_mv``, its mean over the last two toggling periods against
+       the same idle mean
    * - headroom
      - bias with one schematic cell of 16, 4 and 1 LSB, each on its switch
        and driven by a transparent latch of its weight, code 255, on-side

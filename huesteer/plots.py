@@ -197,18 +197,17 @@ def settling_record(run):
         posts.settling(run.path, run.vdd)
     where = f"settling post on {run.path}"
     values = figures(printed.getvalue(), where)
-    names = ("settle_up_ns", "settle_down_ns", "edge_up_ns", "edge_down_ns", "lsb_mv")
-    up, down, edge_up, edge_down, lsb = (figure(values, name, where) for name in names)
+    names = ("settle_up_ns", "settle_down_ns", "lsb_mv")
+    up, down, lsb = (figure(values, name, where) for name in names)
     time, columns = measure.read_record(run.path / "settling.txt")
     output = columns[:, 0]
 
     # final values as the post takes them, the last nanosecond before each window ends
-    edges = [edge_up * 1e-9, edge_down * 1e-9]
-    ends = [edges[1] - 0.1e-9, time[-1]]
+    changes = posts.settling_changes(time, columns[:, 2], columns[:, 1], run.vdd)
     steps = []
-    for edge, end, settle in zip(edges, ends, (up, down)):
-        window = (time >= end - 1e-9) & (time <= end)
-        steps.append(Step(edge, float(output[window].mean()), settle * 1e-9))
+    for change, settle in zip(changes[:2], (up, down)):
+        window = (time >= change.end - 1e-9) & (time <= change.end)
+        steps.append(Step(change.edge, float(output[window].mean()), settle * 1e-9))
     return time, output, steps, lsb * 1e-3
 
 

@@ -6,9 +6,11 @@ wins). Every figure is printed as a "name = value" line, and any missing or
 broken record exits non-zero.
 """
 
+import math
 import os
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -26,6 +28,14 @@ LOAD_TAU = LOAD * 2e-12
 MSB_WEIGHT = 16
 MSB_CELLS = 15
 CELLS = 20
+
+# settling deck: the held codes, each from the falling clock edge that moves
+# the switches to it (full-scale steps, msb1 on and off alone, then every line
+# toggling), the toggling periods left out of the off level's mean while the
+# node finds its level, and how far in codes msb1's step may be from 16
+SETTLING_CODES = [0, 255, 0, 16, 0, 255, 0, 255, 0]
+TOGGLE_SKIP = 2
+MSB_TOLERANCE = 2.0
 
 # power-up deck: supply ramp, start of the compliance window, record end, reference current
 POWERUP_RAMP = 100e-9
@@ -61,63 +71,119 @@ def _falling_edges(time, clock, vdd):
     return [measure.crossing(time, clock, vdd / 2, "falling", time[index]) for index in indices]
 
 
-def _step_edges(time, output, clock, vdd):
-    """The falling clock edges that move the output by a full-scale step,
-    code up then code down, read from the output's held levels."""
-    edges = [edge for edge in _falling_edges(time, clock, vdd) if edge - 1e-9 >= time[0]]
+class Change(NamedTuple):
+    """A code change of the settling deck: the falling clock edge that moves
+    the switches, the end of the code's window (0.1 ns before the next change,
+    or the record's end), the falling edge after it, and both codes."""
+    edge: float
+    end: float
+    following: float
+    old: int
+    new: int
+
+
+def settling_changes(time, code, clock, vdd):
+    """The code changes of a settling record, in order, checked against SETTLING_CODES."""
+    edges = [edge for edge in _falling_edges(time, clock, vdd) if edge - PERIOD >= time[0]]
     if len(edges) < 2:
         raise ValueError("the record holds fewer than two falling clock edges")
-    held = [float(_window(time, output, edge - 1e-9, edge - 0.1e-9).mean()) for edge in edges]
-    held.append(float(_window(time, output, time[-1] - 1e-9, time[-1]).mean()))
-    moves = np.diff(held)
-    largest = np.argsort(np.abs(moves))[::-1][:2]
-    first, second = sorted(largest)
-    if not (moves[first] * moves[second] < 0 and abs(moves[largest[1]]) > 0.5 * abs(moves[largest[0]])):
-        raise ValueError("the record holds no full-scale step out and back")
-    return [edges[first], edges[second]]
+    codes = [_held_code(time, code, edge) for edge in edges]
+    changes = [k for k in range(1, len(edges)) if codes[k] != codes[k - 1]]
+    held = [codes[0]] + [codes[k] for k in changes]
+    if held != SETTLING_CODES:
+        raise ValueError(f"the record steps through the codes {held}, not {SETTLING_CODES}")
+    ends = [edges[k] - 0.1e-9 for k in changes[1:]] + [time[-1]]
+    return [Change(edges[k], end, edges[k + 1] if k + 1 < len(edges) else math.nan, codes[k - 1], codes[k])
+            for k, end in zip(changes, ends)]
 
 
 def settling(folder, vdd):
     """Full-scale steps up and down: settling from each falling clock edge to
-    0.5 LSB, the wrong-way peak of the output, and the deepest dip and
-    highest rise of any switch pair's common node."""
+    0.5 LSB, the wrong-way peak and the overshoot of the output, the deepest
+    dip and highest rise of any switch pair's common node, and the period
+    average's delay. The delay of a step is the integral of (final - output)
+    from its edge to the end of its window over the step, so an ideal step
+    that late leaves the same area. The same delay is read for msb1 turning
+    on and off alone. The off level's excursion from its idle mean (the
+    period before the step up) is read over both full-scale windows, and its
+    shift is the mean over the toggling periods, less the first TOGGLE_SKIP,
+    minus the idle mean."""
     time, values = measure.read_record(folder / "settling.txt")
-    if values.shape[1] < 3:
-        raise ValueError("settling.txt needs the output, the clock and at least one common node")
-    output, clock, commons = values[:, 0], values[:, 1], values[:, 2:]
+    if values.shape[1] != 4 + CELLS:
+        raise ValueError(f"settling.txt needs the output, the clock, the code, the off level and {CELLS} common nodes")
+    output, clock, code, off, commons = values[:, 0], values[:, 1], values[:, 2], values[:, 3], values[:, 4:]
 
-    edges = _step_edges(time, output, clock, vdd)
-    ends = [edges[1] - 0.1e-9, time[-1]]
-    finals = [float(_window(time, output, end - 1e-9, end).mean()) for end in ends]
-    befores = [float(_window(time, output, edge - 1e-9, edge - 0.1e-9).mean()) for edge in edges]
-    lsb = abs(finals[0] - befores[0]) / 255
+    changes = settling_changes(time, code, clock, vdd)
+    steps, msb, toggles = changes[:2], changes[2:4], changes[4:]
+    befores = [float(_window(time, output, change.edge - 1e-9, change.edge - 0.1e-9).mean()) for change in changes[:4]]
+    finals = [float(_window(time, output, change.end - 1e-9, change.end).mean()) for change in changes[:4]]
+    gain = (finals[0] - befores[0]) / 255
+    lsb = abs(gain)
     if lsb == 0:
         raise ValueError("the output did not move")
 
-    wrong = []
-    for step, (edge, end, before, final) in enumerate(zip(edges, ends, befores, finals), 1):
-        window = time <= end
-        settle = measure.settling_time(time[window], output[window], edge, final, 0.5 * lsb, HOLD)
+    # full-scale steps
+    wrong, beyond, delays = [], [], []
+    for step, (change, before, final) in enumerate(zip(steps, befores, finals), 1):
+        window = time <= change.end
+        settle = measure.settling_time(time[window], output[window], change.edge, final, 0.5 * lsb, HOLD)
         print(f"settle_ns = {settle * 1e9:.6g}")
         print(f"settle_{'up' if step == 1 else 'down'}_ns = {settle * 1e9:.6g}")
-        away = (before - _window(time, output, edge, end)) * np.sign(final - before)
-        wrong.append(max(float(away.max()), 0.0) / abs(final - before))
+        inside = _window(time, output, change.edge, change.end)
+        direction = np.sign(final - before)
+        wrong.append(max(float(((before - inside) * direction).max()), 0.0) / abs(final - before))
+        beyond.append(max(float(((inside - final) * direction).max()), 0.0) / abs(final - before))
+        delays.append(_integral(time, final - output, change.edge, change.end) / (final - before))
 
+    # msb1 alone
+    msb_delays = []
+    for change, before, final in zip(msb, befores[2:], finals[2:]):
+        moved = (final - before) / gain
+        if abs(moved - (change.new - change.old)) > MSB_TOLERANCE:
+            raise ValueError(f"code {change.old} to {change.new}: the output moved by {moved:.3g} codes")
+        msb_delays.append(_integral(time, final - output, change.edge, change.end) / (final - before))
+
+    # common nodes
     dips, rises, lowest = [], [], []
     for column in commons.T:
-        for edge in edges:
-            settled = float(_window(time, column, edge - 1e-9, edge - 0.1e-9).mean())
-            after = _window(time, column, edge, edge + PERIOD / 2)
+        for change in steps:
+            settled = float(_window(time, column, change.edge - 1e-9, change.edge - 0.1e-9).mean())
+            after = _window(time, column, change.edge, change.edge + PERIOD / 2)
             dips.append(settled - float(after.min()))
             rises.append(float(after.max()) - settled)
             lowest.append(float(after.min()))
+
+    # off level, idle, in the full-scale steps and under toggling
+    idle = _integral(time, off, steps[0].edge - PERIOD, steps[0].edge) / PERIOD
+    excursion = max(float(np.abs(_window(time, off, change.edge, change.end) - idle).max()) for change in steps)
+    for change, after in zip(toggles, toggles[1:]):
+        if abs(after.edge - change.following) > 1e-12:
+            raise ValueError(f"no toggle at the falling edge of {change.following:g} s")
+    counted = toggles[TOGGLE_SKIP:]
+    if not counted or math.isnan(counted[-1].following):
+        raise ValueError("the record ends before the last toggling period")
+    start, stop = counted[0].edge, counted[-1].following
+    shift = _integral(time, off, start, stop) / (stop - start) - idle
+
     print(f"cm_dip_mv = {max(dips) * 1e3:.6g}")
     print(f"cm_rise_mv = {max(rises) * 1e3:.6g}")
     print(f"cm_lowest_v = {min(lowest):.6g}")
     print(f"feedthrough_pct = {max(wrong) * 100:.6g}")
-    print(f"edge_up_ns = {edges[0] * 1e9:.6g}")
-    print(f"edge_down_ns = {edges[1] * 1e9:.6g}")
+    print(f"edge_up_ns = {steps[0].edge * 1e9:.6g}")
+    print(f"edge_down_ns = {steps[1].edge * 1e9:.6g}")
     print(f"lsb_mv = {lsb * 1e3:.6g}")
+    print(f"overshoot_pct = {max(beyond) * 100:.6g}")
+    print(f"overshoot_up_pct = {beyond[0] * 100:.6g}")
+    print(f"overshoot_down_pct = {beyond[1] * 100:.6g}")
+    print(f"delay_fullscale_ns = {measure.largest(delays).value * 1e9:.6g}")
+    print(f"delay_fullscale_up_ns = {delays[0] * 1e9:.6g}")
+    print(f"delay_fullscale_down_ns = {delays[1] * 1e9:.6g}")
+    print(f"delay_msb_ns = {measure.largest(msb_delays).value * 1e9:.6g}")
+    print(f"delay_msb_up_ns = {msb_delays[0] * 1e9:.6g}")
+    print(f"delay_msb_down_ns = {msb_delays[1] * 1e9:.6g}")
+    print(f"off_idle_v = {idle:.6g}")
+    print(f"off_level_mv = {excursion * 1e3:.6g}")
+    print(f"off_shift_mv = {shift * 1e3:.6g}")
 
 
 def _integral(time, value, start, stop):

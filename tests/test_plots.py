@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 from PIL import Image
 
-from test_posts import GLITCH_LSB, linearity_records
+from test_posts import GAIN, GLITCH_LSB, linearity_records, settling_record
 from test_posts import glitch_record as glitch_records
 
 from huesteer import plots, posts
@@ -28,20 +28,6 @@ def make_run(folder, bench, name, high_range, post=""):
                                 f".param vdd={VDD}\n.param vddd={VDD}\n.param high_range={high_range}\n")
     (run / "post.log").write_text(post)
     return run
-
-
-def settling_records(run, swing=0.1, tau=0.15e-9):
-    """Clock crossing VDD/2 downwards at 2.5 ns in every 5 ns period, and an
-    output that swings from +swing to -swing at the falling edge of 12.5 ns and
-    back at 27.5 ns with one time constant."""
-    time = np.arange(0, 40e-9 + 1e-15, 20e-12)
-    clock = VDD * np.clip((2.5e-9 - np.mod(time, 5e-9)) / 40e-12 + 0.5, 0, 1)
-    output = np.full(time.size, swing)
-    down = time >= 12.5e-9
-    output[down] = -swing + 2 * swing * np.exp(-(time[down] - 12.5e-9) / tau)
-    up = time >= 27.5e-9
-    output[up] = swing - 2 * swing * np.exp(-(time[up] - 27.5e-9) / tau)
-    write(run / "settling.txt", time, [output, clock, np.full(time.size, 0.7)])
 
 
 def noise_records(run, high=20e-12):
@@ -126,14 +112,14 @@ def test_linearity_curve_refuses_a_truncated_record(tmp_path):
 
 def test_settling_record_of_one_time_constant(tmp_path):
     run = make_run(tmp_path, "settling", "typical_high_range_1", 1)
-    settling_records(run)
+    settling_record(run, tau=0.15e-9)
     time, output, steps, lsb = plots.settling_record(plots.runs(tmp_path, "settling", "typical")[0])
-    assert lsb == pytest.approx(0.2 / 255, rel=1e-4)
-    # the error falls from 510 half-LSB to one in tau ln 510
-    for step, edge, final in zip(steps, (12.5e-9, 27.5e-9), (-0.1, 0.1)):
+    assert lsb == pytest.approx(-GAIN, rel=1e-4)
+    # the error falls from 510 half-LSB to one in tau ln 510 after the 0.3 ns delay
+    for step, edge, final in zip(steps, (12.5e-9, 27.5e-9), (255 * GAIN, 0.0)):
         assert step.edge == pytest.approx(edge, abs=2e-12)
         assert step.final == pytest.approx(final, abs=1e-9)
-        assert step.settle == pytest.approx(0.15e-9 * math.log(510), rel=0.01)
+        assert step.settle == pytest.approx(0.3e-9 + 0.15e-9 * math.log(510), rel=0.01)
 
 
 def test_settling_record_refuses_a_record_without_its_clock(tmp_path):
@@ -245,7 +231,7 @@ def test_main_draws_every_plot_of_a_run(tmp_path, monkeypatch, capsys):
         make_run(tmp_path, "linearity", f"typical_high_range_{high_range}", high_range, "inl_lsb = 0\n")
         noise_records(make_run(tmp_path, "noise", f"typical_high_range_{high_range}", high_range))
     for high_range in (0, 1):
-        settling_records(make_run(tmp_path, "settling", f"typical_high_range_{high_range}", high_range))
+        settling_record(make_run(tmp_path, "settling", f"typical_high_range_{high_range}", high_range))
     glitch_records(make_run(tmp_path, "glitch", "typical_high_range_1.0", 1), {"up128": 0.3})
     tone = np.sin(2 * np.pi * 7 * np.arange(64) / 64)
     (tmp_path / "model_samples.txt").write_text("".join(f"{value:.9e}\n" for value in tone))

@@ -88,77 +88,197 @@ def test_transfer_needs_both_sweeps(tmp_path):
         posts.transfer(tmp_path, VDD)
 
 
-def settling_record(folder, tau, delay, dip, kick=0.0, rise=0.0, shift=0.0, back=True):
-    """Clock falling at 2.5 ns in every 5 ns period. The output steps by 255
-    LSB after the edges at 12.5 and 27.5 ns (plus shift) with a delay and a
-    time constant, first moving the wrong way by kick of the step. One common
-    node dips after each edge and then rises by rise."""
-    time = np.arange(0, 40e-9 + shift, 5e-12)
-    phase = np.mod(time, 5e-9)
-    clock = np.where(phase < 2.5e-9, VDD, 0.0)
-    step = 255 * 0.78e-3
+# settling deck's changes, in periods from the step up: full-scale up and down,
+# msb1 on and off, then four toggling periods
+CHANGE_PERIODS = [0, 3, 4, 5, 6, 7, 8, 9]
+CHANGE_CODES = [255, 0, 16, 0, 255, 0, 255, 0]
+# differential output per code, falling as the code rises as in the deck
+GAIN = -0.78e-3
+OFF_IDLE = 0.95
+
+
+def triangle(time, centre, half):
+    return np.clip(1 - np.abs(time - centre) / half, 0, None)
+
+
+def settling_record(folder, tau=100e-12, delays=(300e-12, 300e-12), msb_delays=(300e-12, 300e-12), dip=0.02,
+                    kick=0.0, rise=0.0, overshoots=(0.0, 0.0), offs=(0.0, 0.0), toggled=0.0, first=2,
+                    codes=CHANGE_CODES):
+    """Clock falling at 2.5 ns in every 5 ns period and the deck's code
+    changes from the falling edge of period first on, each launched 2 ns
+    ahead. The output follows every change after its delay with the time
+    constant tau, a full-scale step first moving the wrong way by kick of the
+    step and later beyond its final value by its overshoot. One common node
+    dips at each full-scale edge and then rises by rise. The off level leaves
+    its idle value by offs after the full-scale edges, by 50 mV after msb1's
+    edges, by 10 mV for the first two toggling periods and by toggled after
+    them, with a ripple of no mean in every toggling period."""
+    edges = [(first + period) * 5e-9 + 2.5e-9 for period in CHANGE_PERIODS]
+    time = np.arange(0, edges[-1] + 5.2e-9, 5e-12)
+    clock = VDD * np.clip((2.5e-9 - np.mod(time, 5e-9)) / 40e-12 + 0.5, 0, 1)
+    code = np.zeros_like(time)
     output = np.zeros_like(time)
     common = np.full_like(time, 0.6)
-    moves = ((12.5e-9 + shift, 0.0, step), (27.5e-9 + shift, step, 0.0 if back else step))
-    for edge, start, stop in moves:
+    off = np.full_like(time, OFF_IDLE)
+    old = 0
+    for index, (edge, new) in enumerate(zip(edges, codes)):
+        code[time >= edge - 2e-9] = new
+        step = (new - old) * GAIN
+        delay = delays[index] if index < 2 else msb_delays[index - 2] if index < 4 else delays[index % 2]
         after = time >= edge + delay
-        output[after] = stop + (start - stop) * np.exp(-(time[after] - edge - delay) / tau)
-        output -= kick * (stop - start) * np.clip(1 - np.abs(time - edge - 150e-12) / 100e-12, 0, None)
-        window = (time >= edge) & (time < edge + 1e-9)
-        common[window] -= dip * np.sin(np.pi * (time[window] - edge) / 1e-9)
-        common += rise * np.clip(1 - np.abs(time - edge - 1.5e-9) / 0.2e-9, 0, None)
-    write(folder / "settling.txt", time, [output, clock, common, np.full_like(time, 0.7)])
+        output[after] += step * (1 - np.exp(-(time[after] - edge - delay) / tau))
+        if index < 2:
+            output -= kick * step * triangle(time, edge + 150e-12, 100e-12)
+            output += overshoots[index] * step * triangle(time, edge + 2e-9, 100e-12)
+            window = (time >= edge) & (time < edge + 1e-9)
+            common[window] -= dip * np.sin(np.pi * (time[window] - edge) / 1e-9)
+            common += rise * triangle(time, edge + 1.5e-9, 0.2e-9)
+            off += offs[index] * triangle(time, edge + 0.5e-9, 0.3e-9)
+        elif index < 4:
+            off += 0.05 * triangle(time, edge + 0.5e-9, 0.3e-9)
+        else:
+            inside = (time >= edge) & (time < edge + 5e-9)
+            level = 0.01 if index < 6 else toggled
+            off[inside] += level + 0.003 * np.sin(2 * np.pi * (time[inside] - edge) / 5e-9)
+        old = new
+    commons = [common] + [np.full_like(time, 0.7)] * (posts.CELLS - 1)
+    write(folder / "settling.txt", time, [output, clock, code, off] + commons)
 
 
 def test_settling_from_the_falling_edge_and_the_common_node_dip(tmp_path, capsys):
-    tau, delay = 100e-12, 300e-12
-    settling_record(tmp_path, tau, delay, 0.02)
+    settling_record(tmp_path)
     posts.settling(tmp_path, VDD)
     figures = printed(capsys)
     # 0.5 LSB band on a 255 LSB step: delay + tau ln(510)
-    expected = (delay + tau * math.log(510)) * 1e9
+    expected = (300e-12 + 100e-12 * math.log(510)) * 1e9
     assert figures["settle_ns"] == pytest.approx([expected, expected], abs=0.01)
     assert figures["cm_dip_mv"] == [pytest.approx(20.0, abs=0.1)]
     assert figures["cm_lowest_v"] == [pytest.approx(0.58, abs=1e-4)]
     assert figures["cm_rise_mv"] == [pytest.approx(0.0, abs=1e-6)]
     assert figures["feedthrough_pct"] == [pytest.approx(0.0, abs=1e-6)]
+    assert figures["overshoot_pct"] == [pytest.approx(0.0, abs=1e-6)]
+    assert figures["lsb_mv"] == [pytest.approx(0.78, rel=1e-6)]
+    # a delayed single pole leaves the area of an ideal step delay + tau late
+    assert figures["delay_fullscale_ns"] == [pytest.approx(0.4, abs=1e-3)]
+    assert figures["delay_msb_ns"] == [pytest.approx(0.4, abs=1e-3)]
+    assert figures["off_idle_v"] == [pytest.approx(OFF_IDLE, abs=1e-9)]
+    assert figures["off_level_mv"] == [pytest.approx(0.0, abs=1e-6)]
+    assert figures["off_shift_mv"] == [pytest.approx(0.0, abs=0.01)]
 
 
 def test_settling_reads_the_wrong_way_peak_and_the_common_node_rise(tmp_path, capsys):
-    settling_record(tmp_path, 100e-12, 300e-12, 0.02, kick=0.3, rise=0.05)
+    settling_record(tmp_path, kick=0.3, rise=0.05)
     posts.settling(tmp_path, VDD)
     figures = printed(capsys)
     assert figures["feedthrough_pct"] == [pytest.approx(30.0, abs=0.01)]
     assert figures["cm_rise_mv"] == [pytest.approx(50.0, abs=0.01)]
     assert figures["cm_dip_mv"] == [pytest.approx(20.0, abs=0.1)]
+    # the wrong-way triangle, 0.3 of the step over 100 ps, is late by 30 ps
+    assert figures["delay_fullscale_ns"] == [pytest.approx(0.43, abs=1e-3)]
+    assert figures["overshoot_pct"] == [pytest.approx(0.0, abs=1e-6)]
+
+
+@pytest.mark.parametrize("overshoots", [(0.03, 0.07), (0.07, 0.03)])
+def test_settling_overshoot_is_the_larger_of_both_steps(tmp_path, capsys, overshoots):
+    settling_record(tmp_path, overshoots=overshoots)
+    posts.settling(tmp_path, VDD)
+    figures = printed(capsys)
+    assert figures["overshoot_pct"] == [pytest.approx(7.0, abs=0.01)]
+    assert figures["overshoot_up_pct"] == [pytest.approx(overshoots[0] * 100, abs=0.01)]
+    assert figures["overshoot_down_pct"] == [pytest.approx(overshoots[1] * 100, abs=0.01)]
+    assert figures["feedthrough_pct"] == [pytest.approx(0.0, abs=1e-6)]
+    # area beyond the final value makes the step look early
+    assert figures["delay_fullscale_up_ns"] == [pytest.approx(0.4 - overshoots[0] * 0.1, abs=1e-3)]
+
+
+@pytest.mark.parametrize("delays, msb_delays", [((300e-12, 500e-12), (200e-12, 600e-12)),
+                                                ((500e-12, 300e-12), (600e-12, 200e-12))])
+def test_settling_delays_of_both_steps(tmp_path, capsys, delays, msb_delays):
+    settling_record(tmp_path, delays=delays, msb_delays=msb_delays)
+    posts.settling(tmp_path, VDD)
+    figures = printed(capsys)
+    assert figures["delay_fullscale_ns"] == [pytest.approx(0.6, abs=1e-3)]
+    assert figures["delay_fullscale_up_ns"] == [pytest.approx(delays[0] * 1e9 + 0.1, abs=1e-3)]
+    assert figures["delay_fullscale_down_ns"] == [pytest.approx(delays[1] * 1e9 + 0.1, abs=1e-3)]
+    assert figures["delay_msb_ns"] == [pytest.approx(0.7, abs=1e-3)]
+    assert figures["delay_msb_up_ns"] == [pytest.approx(msb_delays[0] * 1e9 + 0.1, abs=1e-3)]
+    assert figures["delay_msb_down_ns"] == [pytest.approx(msb_delays[1] * 1e9 + 0.1, abs=1e-3)]
+    settles = [(delay + 100e-12 * math.log(510)) * 1e9 for delay in delays]
+    assert figures["settle_up_ns"] == [pytest.approx(settles[0], abs=0.01)]
+    assert figures["settle_down_ns"] == [pytest.approx(settles[1], abs=0.01)]
+
+
+@pytest.mark.parametrize("offs, toggled", [((-0.012, 0.007), 0.004), ((0.007, -0.012), -0.004)])
+def test_settling_off_level_in_the_steps_and_under_toggling(tmp_path, capsys, offs, toggled):
+    settling_record(tmp_path, offs=offs, toggled=toggled)
+    posts.settling(tmp_path, VDD)
+    figures = printed(capsys)
+    # msb1's larger excursion lies outside the full-scale windows, and the
+    # first toggling periods are left out of the shift
+    assert figures["off_level_mv"] == [pytest.approx(12.0, abs=1e-3)]
+    assert figures["off_shift_mv"] == [pytest.approx(toggled * 1e3, abs=0.01)]
+    assert figures["off_idle_v"] == [pytest.approx(OFF_IDLE, abs=1e-9)]
 
 
 def test_settling_finds_its_steps_in_the_record(tmp_path, capsys):
-    # the same steps one period later
-    tau, delay = 100e-12, 300e-12
-    settling_record(tmp_path, tau, delay, 0.02, kick=0.1, shift=5e-9)
+    # the same changes one period later
+    settling_record(tmp_path, kick=0.1, first=3)
     posts.settling(tmp_path, VDD)
     figures = printed(capsys)
     assert figures["edge_up_ns"] == [pytest.approx(17.5, abs=5e-3)]
     assert figures["edge_down_ns"] == [pytest.approx(32.5, abs=5e-3)]
-    expected = (delay + tau * math.log(510)) * 1e9
+    expected = (300e-12 + 100e-12 * math.log(510)) * 1e9
     assert figures["settle_ns"] == pytest.approx([expected, expected], abs=0.01)
     assert figures["feedthrough_pct"] == [pytest.approx(10.0, abs=0.01)]
+    assert figures["delay_msb_ns"] == [pytest.approx(0.4, abs=1e-3)]
 
 
 def test_settling_that_never_ends_fails(tmp_path):
-    settling_record(tmp_path, 5e-9, 0.3e-9, 0.0)
+    settling_record(tmp_path, tau=5e-9)
     with pytest.raises(ValueError):
         posts.settling(tmp_path, VDD)
 
 
 def test_settling_without_a_step_back_fails(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    settling_record(tmp_path, 100e-12, 300e-12, 0.02, back=False)
-    with pytest.raises(ValueError, match="no full-scale step out and back"):
+    settling_record(tmp_path, codes=[255, 255, 16, 0, 255, 0, 255, 0])
+    with pytest.raises(ValueError, match="steps through the codes"):
         posts.settling(tmp_path, VDD)
     assert posts.main(["settling", str(tmp_path)]) == 1
     assert capsys.readouterr().out == ""
+
+
+def test_settling_refuses_an_msb_step_of_another_weight(tmp_path):
+    settling_record(tmp_path, codes=[255, 0, 16, 0, 255, 0, 255, 0])
+    text = (tmp_path / "settling.txt").read_text()
+    settling_record(tmp_path, codes=[255, 0, 4, 0, 255, 0, 255, 0])
+    # the code column claims msb1 while the output moved by 4 codes
+    lines = [line.split() for line in (tmp_path / "settling.txt").read_text().splitlines()]
+    claimed = [line.split() for line in text.splitlines()]
+    for line, right in zip(lines, claimed):
+        line[5] = right[5]
+    (tmp_path / "settling.txt").write_text("\n".join(" ".join(line) for line in lines) + "\n")
+    with pytest.raises(ValueError, match="moved by 4 codes"):
+        posts.settling(tmp_path, VDD)
+
+
+def test_settling_without_the_off_level_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    settling_record(tmp_path)
+    lines = [line.split() for line in (tmp_path / "settling.txt").read_text().splitlines()]
+    (tmp_path / "settling.txt").write_text("\n".join(" ".join(line[:6] + line[8:]) for line in lines) + "\n")
+    with pytest.raises(ValueError, match="the off level"):
+        posts.settling(tmp_path, VDD)
+    assert posts.main(["settling", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_settling_record_cut_in_the_toggling_fails(tmp_path):
+    settling_record(tmp_path)
+    lines = (tmp_path / "settling.txt").read_text().splitlines()
+    (tmp_path / "settling.txt").write_text("\n".join(lines[:-300]) + "\n")
+    with pytest.raises(ValueError, match="before the last toggling period"):
+        posts.settling(tmp_path, VDD)
 
 
 def dac_record(folder, gain_positive=1.0, offset_lsb=0.0, third_dbc=None):
