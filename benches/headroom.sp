@@ -17,6 +17,11 @@ Xbias iref range vbn vbc vdd 0 bias
 Vlow outp step {vdd - 50 * 255 * 62.5u * iref_scale / (8 + 24 * (1 - high_range))}
 Vhigh outn step {vdd}
 
+* open nets held at each output's voltage; their current is the shunt that the
+* options put on every net, taken off each drain reading below
+Vrefp outp refp 0
+Vrefn outn refn 0
+
 * latches transparent with their lines high, so each switch gate sits at the
 * latch's own high level, as in the core
 Vclk clk 0 0
@@ -30,19 +35,25 @@ Xu2 cm vbn vbc 0 unit
 Xu3 cm vbn vbc 0 unit
 Xu4 cm vbn vbc 0 unit
 xlatch0 line clk clkb gpm gnm vdd 0 latch wn=4u wp=16u nf=8 buffer=3
-Xsm outp outn gpm gnm cm 0 switch w=24u ng=12
+Xsm dpm dnm gpm gnm cm 0 switch w=24u ng=12
+Vpm outp dpm 0
+Vnm outn dnm 0
 
 * isb cell
 Xu5 ci vbn vbc 0 unit
 xlatch15 line clk clkb gpi gni vdd 0 latch wn=1u wp=4u nf=2 buffer=3.5
-Xsi outp outn gpi gni ci 0 switch w=6u ng=3
+Xsi dpi dni gpi gni ci 0 switch w=6u ng=3
+Vpi outp dpi 0
+Vni outn dni 0
 
 * 1 lsb cell, one finger of a unit, typed here because the drawn bias that holds
 * the finger subcircuit is simulated from its flat extraction
 XMCB cb vbc nb 0 sg13_lv_nmos w=2.5u l=0.2u ng=1
 XMSB nb vbn 0 0 sg13_lv_nmos w=2.5u l=4u ng=1
 xlatch19 line clk clkb gpb gnb vdd 0 latch wn=0.25u wp=1u nf=1 buffer=1.2
-Xsb outp outn gpb gnb cb 0 switch w=1.5u ng=1
+Xsb dpb dnb gpb gnb cb 0 switch w=1.5u ng=1
+Vpb outp dpb 0
+Vnb outn dnb 0
 
 * lowest vds - vdsat of the cascodes and sources, every cell weight
 .control
@@ -86,6 +97,26 @@ let common_msb_v = v(cm)
 let common_lsb_v = v(cb)
 echo "common_msb_v = $&common_msb_v"
 echo "common_lsb_v = $&common_lsb_v"
+
+* share of each cell's current through its off switch, read at the switch drains
+let msb_on = i(vpm) - i(vrefp)
+let msb_off = i(vnm) - i(vrefn)
+let isb_on = i(vpi) - i(vrefp)
+let isb_off = i(vni) - i(vrefn)
+let lsb_on = i(vpb) - i(vrefp)
+let lsb_off = i(vnb) - i(vrefn)
+let msb_off_share_pct = msb_off / (msb_on + msb_off) * 100
+let isb_off_share_pct = isb_off / (isb_on + isb_off) * 100
+let lsb_off_share_pct = lsb_off / (lsb_on + lsb_off) * 100
+let shares = vector(3)
+let shares[0] = msb_off_share_pct
+let shares[1] = isb_off_share_pct
+let shares[2] = lsb_off_share_pct
+let off_share_pct = vecmax(shares)
+echo "off_share_pct = $&off_share_pct"
+echo "msb_off_share_pct = $&msb_off_share_pct"
+echo "isb_off_share_pct = $&isb_off_share_pct"
+echo "lsb_off_share_pct = $&lsb_off_share_pct"
 
 * full-scale supply sensitivity, supply and outputs 50 mV higher
 let fsbase = 0 - i(Vlow)

@@ -53,7 +53,9 @@ Benches
        times 62.5 uA
      - operating point, then the supply and both outputs 50 mV higher
      - ``headroom_mv`` (lowest vds - vdsat of any source or cascode),
-       ``supply_pct_per_v`` (the cells' current against VDD)
+       ``off_share_pct`` (the largest share of a cell's current through its
+       off switch, read at the switch drains), ``supply_pct_per_v`` (the
+       cells' current against VDD)
    * - map
      - the drawn array's GDS and its extracted netlist
      - reads every slot's drain net and driving fingers through KLayout's
