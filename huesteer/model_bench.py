@@ -164,6 +164,38 @@ def without_shorted_devices(text):
     return "\n".join(kept) + "\n", dropped
 
 
+def with_parallel_devices_merged(text):
+    """The netlist with each set of MOS devices in one subcircuit whose
+    lines are the same but for the name (nets, model and every parameter)
+    written once with m= their number. The drawn switch row extracts every
+    finger as a device of its own, 764 where 220 differ, and a device is
+    evaluated at every iteration, so this cuts the core sequence's CPU by a
+    fifth. The copies share one mismatch draw, so only nominal runs may use
+    it. A device with m= of its own or with continued lines is kept as it is.
+    Returns the text and the number of devices merged away."""
+    lines = text.splitlines()
+    kept, first, subckt = [], {}, None
+    for index, line in enumerate(lines):
+        tokens = line.split()
+        if tokens and tokens[0].lower() == ".subckt":
+            subckt = tokens[1].lower()
+        following = lines[index + 1] if index + 1 < len(lines) else ""
+        if (len(tokens) >= 6 and tokens[0][0] in "XxMm"
+                and re.fullmatch(r"sg13_(lv|hv)_[np]mos", tokens[5], re.IGNORECASE) is not None
+                and not following.startswith("+")
+                and not any(token.lower().startswith("m=") for token in tokens[6:])):
+            key = (subckt, tuple(token.lower() for token in tokens[1:]))
+            if key in first:
+                first[key][1] += 1
+                continue
+            first[key] = [len(kept), 1]
+        kept.append(line)
+    for position, count in first.values():
+        if count > 1:
+            kept[position] += f" m={count}"
+    return "\n".join(kept) + "\n", len(lines) - len(kept)
+
+
 def dynamic_deck(header, netlist, vdd, codes=SEQUENCE):
     """The latch-driven core, lines from kit buffers on vddd as in the
     settling bench, each code launched after a rising clock edge."""
@@ -172,6 +204,11 @@ def dynamic_deck(header, netlist, vdd, codes=SEQUENCE):
         f".include {header}",
         f".include {netlist}",
         f".include {CORE}",
+        "",
+        "* KLU for the core sequence alone, since it moved the sweeps' INL (design",
+        "* note Matrix solver of the whole core); here the period averages kept",
+        "* their values to 1e-5 LSB",
+        ".option klu",
         "",
         "* supplies, reference and range",
         f"Vdd vdd 0 {vdd}",
@@ -788,6 +825,7 @@ def main(argv=None):
         (folder / "model.sp").write_text(deck(header, netlist, args.vdd, switch_sizes(), transient=nominal))
         if nominal:
             cells, _ = without_shorted_devices(netlist.read_text())
+            cells, _ = with_parallel_devices_merged(cells)
             (folder / "dynamic_cells.spice").write_text(cells)
             (folder / "dynamic.sp").write_text(dynamic_deck(header, folder / "dynamic_cells.spice", args.vdd))
         result = subprocess.run(["ngspice", "-b", "model.sp"], cwd=folder, capture_output=True, text=True)

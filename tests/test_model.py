@@ -331,3 +331,42 @@ def test_shorted_devices_dropped():
     assert kept.splitlines() == [".subckt array a vbn vss", "X1 a vbn vss vss sg13_lv_nmos w=2.5u l=4u",
                                  "X5 vss vss vss vss rppd w=1u l=1u", "C1 a vss 1f",
                                  "X7 a a a vss sg13_lv_nmos w=1u l=1u", ".ends array"]
+
+
+def test_parallel_devices_merged():
+    text = "\n".join([
+        ".subckt switchrow ioutp ioutn gp0 cell0 vss",
+        "X0 cell0 gp0 ioutp vss sg13_lv_nmos ad=0.38p w=2u l=0.2u",
+        "X1 ioutn gp0 ioutn vss sg13_lv_nmos ad=0.228p w=1.2u l=0.2u",
+        "X2 cell0 gp0 ioutp vss sg13_lv_nmos ad=0.38p w=2u l=0.2u",
+        "X3 cell0 gp0 ioutp vss sg13_lv_nmos ad=0.68p w=2u l=0.2u",
+        "X4 CELL0 gp0 ioutp vss sg13_lv_nmos AD=0.38p w=2u l=0.2u",
+        "X5 ioutp gp0 cell0 vss sg13_lv_nmos ad=0.38p w=2u l=0.2u",
+        "X6 cell0 gp0 ioutp vss sg13_lv_nmos ad=0.38p w=2u l=0.2u m=2",
+        "X7 cell0 gp0 ioutp vss sg13_lv_nmos ad=0.38p w=2u l=0.2u",
+        "+ pre_layout=0",
+        "R1 cell0 vss 1k",
+        "R2 cell0 vss 1k",
+        ".ends switchrow",
+        ".subckt other cell0 gp0 ioutp vss",
+        "X0 cell0 gp0 ioutp vss sg13_lv_nmos ad=0.38p w=2u l=0.2u",
+        ".ends other",
+    ])
+    merged, count = model_bench.with_parallel_devices_merged(text)
+    assert count == 2
+    assert merged.splitlines() == [
+        ".subckt switchrow ioutp ioutn gp0 cell0 vss",
+        "X0 cell0 gp0 ioutp vss sg13_lv_nmos ad=0.38p w=2u l=0.2u m=3",
+        "X1 ioutn gp0 ioutn vss sg13_lv_nmos ad=0.228p w=1.2u l=0.2u",
+        "X3 cell0 gp0 ioutp vss sg13_lv_nmos ad=0.68p w=2u l=0.2u",
+        "X5 ioutp gp0 cell0 vss sg13_lv_nmos ad=0.38p w=2u l=0.2u",
+        "X6 cell0 gp0 ioutp vss sg13_lv_nmos ad=0.38p w=2u l=0.2u m=2",
+        "X7 cell0 gp0 ioutp vss sg13_lv_nmos ad=0.38p w=2u l=0.2u",
+        "+ pre_layout=0",
+        "R1 cell0 vss 1k",
+        "R2 cell0 vss 1k",
+        ".ends switchrow",
+        ".subckt other cell0 gp0 ioutp vss",
+        "X0 cell0 gp0 ioutp vss sg13_lv_nmos ad=0.38p w=2u l=0.2u",
+        ".ends other",
+    ]

@@ -137,3 +137,17 @@ Attempts, each at typical with ``signoff sim signoff/huesteer.toml model
   (``model_dynamic_lsb`` 0.284616 LSB in both). Kept.
 - KLU as the matrix solver: 3 % faster on the whole run, but it moved the
   DC sweeps' INL (design note Matrix solver of the whole core). Not kept.
+- The core sequence's deck writes every set of identical parallel devices
+  of a subcircuit once with m= their number. The drawn switch row extracts
+  each finger as a device of its own (764 devices, of which 220 differ), and
+  ngspice evaluates every device at every iteration. The deck also solves
+  with KLU, which leaves the sweeps on Sparse 1.3 because the sequence is a
+  circuit of its own. The high range's sequence rerun by hand took 246 s
+  with the merged devices against 313 s (both run side by side, 18,313 and
+  18,322 iterations), and its period averages moved by at most 0.0046 LSB;
+  KLU then moved them by 4e-6 LSB more. ``signoff sim signoff/huesteer.toml
+  model --corner typical --samples 0`` took 499 s of CPU against 698 s and
+  read ``model_dynamic_lsb`` 0.2261 against 0.2256 LSB (high range 0.2032
+  against 0.2042), every DC figure unchanged and the fitted delays and time
+  constants within 0.3 ps. Kept. The copies share one mismatch draw, which
+  does not matter here because only nominal runs play the sequence.
