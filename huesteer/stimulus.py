@@ -12,10 +12,10 @@ ROOT = Path(__file__).resolve().parents[1]
 PERIOD_NS = 5.0
 EDGE_NS = 0.05
 LAUNCH_NS = 2.6
-RESET_PERIODS = 2
+RESET_PERIODS = 1
 SINE_SAMPLES = 64
 SINE_CYCLES = 7
-LEAD_IN = 2
+LEAD_IN = 1
 
 
 def sine_codes():
@@ -24,7 +24,7 @@ def sine_codes():
 
 
 def dac_codes():
-    """The sine's last samples as a lead-in, then the whole sine.
+    """The sine's last sample as a lead-in, then the whole sine.
 
     The lead-in gives the record's first period the code before it that the
     periodic sine has, so the record is one period of a steady state."""

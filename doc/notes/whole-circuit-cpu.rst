@@ -73,3 +73,40 @@ Third fix
   third model run waited for a core while six were idle. The dac and model
   benches' time-outs are 60 minutes, since a run of either then takes about
   one and a half times its CPU time.
+
+Where the time goes
+-------------------
+
+The first 60 ns of the dac deck of ``signoff sim signoff/huesteer.toml dac
+--corner typical --samples 0 --at high_range=0``, rerun by hand with
+``rusage all``, took 199 s: 2,478 accepted and 758 rejected time points,
+11,043 iterations, and 171 s of device loading against 7 s of factorisation.
+Every period costs about 210 time points whatever its code, 70 around the
+rising clock edge and 100 around the falling one. ngspice evaluates every
+OSDI device at every iteration, so the CPU time follows the number of
+devices times the number of iterations.
+
+Fourth fix
+----------
+
+The whole-circuit decks hold one reset period in place of two, and the dac
+deck leads into its sine with one sample in place of two, 10 ns less to
+simulate. ``signoff sim signoff/huesteer.toml dac --corner typical --samples
+0 --at high_range=0`` took 1,072 s of CPU against 1,128 s and read
+fullscale_error_pct 0.55973 % (0.55977 before), diff_fullscale_error_pct
+0.55759 and 0.55989 % (0.55768 and 0.55994), error_lsb 0.007567 LSB
+(0.007499) at code 208 in both, dynamic_spur_dbc -63.596 dBc (-63.597) at bin
+21 and dynamic_delay_share 0.049661 (0.049665). The power deck at typical in
+the high range read 3.73935 mW against 3.73939 mW.
+
+Two more cuts were measured on the same 60 ns:
+
+- D launched at the clock's falling edge (2.5 ns) in place of 0.1 ns after
+  it, so that its breakpoints fall on the clock's: 10,981 iterations against
+  11,043. Not kept.
+- The netlist less the 488 devices whose terminals are one net and with the
+  switch row's identical parallel fingers written once with m=, as the model
+  bench's core sequence does: 119 s against 199 s, with period averages
+  within 0.0015 of a code step. Not applied to the decks, because signoff
+  gives a plain deck its cells as they are extracted; it needs the bench to
+  build its own netlist, as the model bench does.
