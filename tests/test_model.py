@@ -334,7 +334,7 @@ def test_shorted_devices_dropped():
 
 
 def test_parallel_devices_merged():
-    text = "\n".join([
+    lines = [
         ".subckt switchrow ioutp ioutn gp0 cell0 vss",
         "X0 cell0 gp0 ioutp vss sg13_lv_nmos ad=0.38p w=2u l=0.2u",
         "X1 ioutn gp0 ioutn vss sg13_lv_nmos ad=0.228p w=1.2u l=0.2u",
@@ -351,22 +351,11 @@ def test_parallel_devices_merged():
         ".subckt other cell0 gp0 ioutp vss",
         "X0 cell0 gp0 ioutp vss sg13_lv_nmos ad=0.38p w=2u l=0.2u",
         ".ends other",
-    ])
-    merged, count = model_bench.with_parallel_devices_merged(text)
-    assert count == 2
-    assert merged.splitlines() == [
-        ".subckt switchrow ioutp ioutn gp0 cell0 vss",
-        "X0 cell0 gp0 ioutp vss sg13_lv_nmos ad=0.38p w=2u l=0.2u m=3",
-        "X1 ioutn gp0 ioutn vss sg13_lv_nmos ad=0.228p w=1.2u l=0.2u",
-        "X3 cell0 gp0 ioutp vss sg13_lv_nmos ad=0.68p w=2u l=0.2u",
-        "X5 ioutp gp0 cell0 vss sg13_lv_nmos ad=0.38p w=2u l=0.2u",
-        "X6 cell0 gp0 ioutp vss sg13_lv_nmos ad=0.38p w=2u l=0.2u m=2",
-        "X7 cell0 gp0 ioutp vss sg13_lv_nmos ad=0.38p w=2u l=0.2u",
-        "+ pre_layout=0",
-        "R1 cell0 vss 1k",
-        "R2 cell0 vss 1k",
-        ".ends switchrow",
-        ".subckt other cell0 gp0 ioutp vss",
-        "X0 cell0 gp0 ioutp vss sg13_lv_nmos ad=0.38p w=2u l=0.2u",
-        ".ends other",
     ]
+    merged, count = model_bench.with_parallel_devices_merged("\n".join(lines))
+    # X2 and X4 (the same but for case) join X0; a differing parameter, a
+    # swapped drain and source, m= of its own, a continued line, other
+    # elements and another subcircuit are kept
+    assert count == 2
+    expected = lines[:1] + [lines[1] + " m=3", lines[2], lines[4]] + lines[6:]
+    assert merged.splitlines() == expected
