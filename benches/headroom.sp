@@ -43,7 +43,7 @@ Vnm outn dnm 0
 
 * isb cell
 Xu5 ci vbn vbc 0 unit
-xlatch15 line clk clkb gpi gni voff vdd 0 latch wp=2u nf=1 wd=0.75u wc=0.5u buffer=2.3
+xlatch15 line clk clkb gpi gni voff vdd 0 latch wp=2u nf=1 wd=0.6u wc=0.4u buffer=2.6
 Xsi dpi dni gpi gni ci 0 switch w=6u ng=3
 Vpi outp dpi 0
 Vni outn dni 0
@@ -52,7 +52,7 @@ Vni outn dni 0
 * the finger subcircuit is simulated from its flat extraction
 XMCB cb vbc nb 0 sg13_lv_nmos w=2.5u l=0.2u ng=1
 XMSB nb vbn 0 0 sg13_lv_nmos w=2.5u l=4u ng=1
-xlatch19 line clk clkb gpb gnb voff vdd 0 latch wp=0.4u nf=1 wd=0.75u wc=0.5u buffer=1
+xlatch19 line clk clkb gpb gnb voff vdd 0 latch wp=0.4u nf=1 wd=0.4u wc=0.3u buffer=3
 Xsb dpb dnb gpb gnb cb 0 switch w=1.5u ng=1
 Vpb outp dpb 0
 Vnb outn dnb 0

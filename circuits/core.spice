@@ -38,9 +38,9 @@ xlatch11 line11 clkl clklb gp11 gn11 voff vdd vss latch wp=8u nf=4 wd=1.5u wc=1u
 xlatch12 line12 clkl clklb gp12 gn12 voff vdd vss latch wp=8u nf=4 wd=1.5u wc=1u buffer=3
 xlatch13 line13 clkl clklb gp13 gn13 voff vdd vss latch wp=8u nf=4 wd=1.5u wc=1u buffer=3
 xlatch14 line14 clkl clklb gp14 gn14 voff vdd vss latch wp=8u nf=4 wd=1.5u wc=1u buffer=3
-xlatch15 line15 clkl clklb gp15 gn15 voff vdd vss latch wp=2u nf=1 wd=0.75u wc=0.5u buffer=2.3
-xlatch16 line16 clkl clklb gp16 gn16 voff vdd vss latch wp=2u nf=1 wd=0.75u wc=0.5u buffer=2.3
-xlatch17 line17 clkl clklb gp17 gn17 voff vdd vss latch wp=2u nf=1 wd=0.75u wc=0.5u buffer=2.3
-xlatch18 line18 clkl clklb gp18 gn18 voff vdd vss latch wp=1u nf=1 wd=0.75u wc=0.5u buffer=1.4
-xlatch19 line19 clkl clklb gp19 gn19 voff vdd vss latch wp=0.4u nf=1 wd=0.75u wc=0.5u buffer=1
+xlatch15 line15 clkl clklb gp15 gn15 voff vdd vss latch wp=2u nf=1 wd=0.6u wc=0.4u buffer=2.6
+xlatch16 line16 clkl clklb gp16 gn16 voff vdd vss latch wp=2u nf=1 wd=0.6u wc=0.4u buffer=2.6
+xlatch17 line17 clkl clklb gp17 gn17 voff vdd vss latch wp=2u nf=1 wd=0.6u wc=0.4u buffer=2.6
+xlatch18 line18 clkl clklb gp18 gn18 voff vdd vss latch wp=1u nf=1 wd=0.4u wc=0.3u buffer=3
+xlatch19 line19 clkl clklb gp19 gn19 voff vdd vss latch wp=0.4u nf=1 wd=0.4u wc=0.3u buffer=3
 .ends core_sources

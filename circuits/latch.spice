@@ -45,39 +45,23 @@ XPD2 dn emb vdd vdd sg13_lv_pmos w={2.24u*buffer} l=0.13u ng=1 $ delay_inverter 
 * Each gate swings between vdd (on) and voff (off), so both output devices are
 * pmos: a pull-down to voff still has the whole gate voltage as vsg. A gate
 * falls only once its code has risen and its partner's copy (cp, cn) is up, so
-* it never falls before the partner is on. Each nand pair keeps its pull-up
-* and pull-down from conducting together, which would dump vdd current into
-* voff.
-XNEP1 nep cn nep1 vss sg13_lv_nmos w={2*wd} l=0.13u ng=1 $ stack of two, copy on top for the last edge
+* it never falls before the partner is on. The pull-down takes its gate from
+* the nand at once and the pull-up lets go one fast inverter later, which
+* passes a little vdd current into voff but keeps the gate from floating.
+XNEP1 pdp cn nep1 vss sg13_lv_nmos w={2*wd} l=0.13u ng=1 $ stack of two, copy on top for the last edge
 XNEP2 nep1 dp vss vss sg13_lv_nmos w={2*wd} l=0.13u ng=1 $ stack of two
-XPEP1 nep dp vdd vdd sg13_lv_pmos w={wd} l=0.13u ng=1 $ delay_inverter slow_cold fo2
-XPEP2 nep cn vdd vdd sg13_lv_pmos w={wd} l=0.13u ng=1 $ delay_inverter slow_cold fo2
-XNUP1 pup nep pup1 vss sg13_lv_nmos w={2*wd} l=0.13u ng=1 $ stack of two into the pull-up gate
-XNUP2 pup1 pdp vss vss sg13_lv_nmos w={2*wd} l=0.13u ng=1 $ stack of two into the pull-up gate
-XPUP1 pup nep vdd vdd sg13_lv_pmos w={2*wd} l=0.13u ng=1 $ fast release of the pull-up
-XPUP2 pup pdp vdd vdd sg13_lv_pmos w={2*wd} l=0.13u ng=1 $ fast release of the pull-up
-XNWP1 pdp pup nwp1 vss sg13_lv_nmos w={3*wd} l=0.13u ng=1 $ stack of three into the pull-down gate, pull-up release on top
-XNWP2 nwp1 dp nwp2 vss sg13_lv_nmos w={3*wd} l=0.13u ng=1 $ stack of three into the pull-down gate
-XNWP3 nwp2 cn vss vss sg13_lv_nmos w={3*wd} l=0.13u ng=1 $ stack of three into the pull-down gate
-XPWP1 pdp dp vdd vdd sg13_lv_pmos w={2*wd} l=0.13u ng=1 $ fast release of the pull-down
-XPWP2 pdp cn vdd vdd sg13_lv_pmos w={2*wd} l=0.13u ng=1 $ fast release of the pull-down
-XPWP3 pdp pup vdd vdd sg13_lv_pmos w={2*wd} l=0.13u ng=1 $ fast release of the pull-down
+XPEP1 pdp dp vdd vdd sg13_lv_pmos w={wd} l=0.13u ng=1 $ delay_inverter slow_cold fo2
+XPEP2 pdp cn vdd vdd sg13_lv_pmos w={wd} l=0.13u ng=1 $ delay_inverter slow_cold fo2
+XNUP pup pdp vss vss sg13_lv_nmos w={wd/2} l=0.13u ng=1 $ delay_inverter slow_cold fo2
+XPUP pup pdp vdd vdd sg13_lv_pmos w={4*wd} l=0.13u ng=1 $ skewed for a fast release of the pull-up
 XPUQ qp pup vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={nf} $ gmid_pmos slow_cold l=0.13, a third of the switch width lifts its gate line by the swing in about 50 ps
 XPDQ voff pdp qp vdd sg13_lv_pmos w={wp} l=0.13u ng={nf} $ as the pull-up, vsg is the gate voltage itself
-XNEN1 nen cp nen1 vss sg13_lv_nmos w={2*wd} l=0.13u ng=1 $ as the qp side
+XNEN1 pdn cp nen1 vss sg13_lv_nmos w={2*wd} l=0.13u ng=1 $ as the qp side
 XNEN2 nen1 dn vss vss sg13_lv_nmos w={2*wd} l=0.13u ng=1
-XPEN1 nen dn vdd vdd sg13_lv_pmos w={wd} l=0.13u ng=1
-XPEN2 nen cp vdd vdd sg13_lv_pmos w={wd} l=0.13u ng=1
-XNUN1 pun nen pun1 vss sg13_lv_nmos w={2*wd} l=0.13u ng=1
-XNUN2 pun1 pdn vss vss sg13_lv_nmos w={2*wd} l=0.13u ng=1
-XPUN1 pun nen vdd vdd sg13_lv_pmos w={2*wd} l=0.13u ng=1
-XPUN2 pun pdn vdd vdd sg13_lv_pmos w={2*wd} l=0.13u ng=1
-XNWN1 pdn pun nwn1 vss sg13_lv_nmos w={3*wd} l=0.13u ng=1
-XNWN2 nwn1 dn nwn2 vss sg13_lv_nmos w={3*wd} l=0.13u ng=1
-XNWN3 nwn2 cp vss vss sg13_lv_nmos w={3*wd} l=0.13u ng=1
-XPWN1 pdn dn vdd vdd sg13_lv_pmos w={2*wd} l=0.13u ng=1
-XPWN2 pdn cp vdd vdd sg13_lv_pmos w={2*wd} l=0.13u ng=1
-XPWN3 pdn pun vdd vdd sg13_lv_pmos w={2*wd} l=0.13u ng=1
+XPEN1 pdn dn vdd vdd sg13_lv_pmos w={wd} l=0.13u ng=1
+XPEN2 pdn cp vdd vdd sg13_lv_pmos w={wd} l=0.13u ng=1
+XNUN pun pdn vss vss sg13_lv_nmos w={wd/2} l=0.13u ng=1
+XPUN pun pdn vdd vdd sg13_lv_pmos w={4*wd} l=0.13u ng=1
 XPUQN qn pun vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={nf} $ as XPUQ
 XPDQN voff pdn qn vdd sg13_lv_pmos w={wp} l=0.13u ng={nf} $ as XPDQ
 
