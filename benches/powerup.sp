@@ -2,6 +2,12 @@ huesteer power-up with 100 ns ramps and a compliance-limited reference, code 255
 .include benches/codelines.spice
 .include circuits/core.spice
 
+* KLU solves the matrix: with Sparse 1.3 the operating point of the settled
+* state failed its gmin and source stepping with the reduced-swing latches
+* and fell back to the time-zero state (design note Matrix solver of the
+* whole core)
+.option klu
+
 * supplies ramp up together in 100 ns, and their dc values give the settled state
 Vdd vdd 0 dc {vdd} pwl(0 0 100n {vdd})
 Vddd vddd 0 dc {vddd} pwl(0 0 100n {vddd})
