@@ -46,9 +46,12 @@ PAIR_GAP = 300
 DROP = 200
 RISER = 300
 PORT = 200                 # as wide as the array's drain ports
-JOG = 360
-JOG_END = 250
-JOG_PITCH = 600
+JOG = 200
+JOG_END = VIA // 2 + VIA_END
+SHIELD = 200
+SHIELD_GAP = 400
+TRACK = JOG + SHIELD + 2 * SHIELD_GAP
+CLEAR = RISER + SHIELD + 2 * SHIELD_GAP   # room for a shield between two straps, or between two jogs on one track
 RAIL = 1500
 RAIL_GAP = 600
 
@@ -192,24 +195,27 @@ class Pair:
         sheet.via(VIA1, line_x, (bar[0] + bar[1]) // 2)
 
 
-def jog_levels(risers, ports):
-    """Channel level of each common node's jog, the lowest that is free. Jogs on one level keep apart,
-    and a riser next to another node's port section stops a row below that section's jog, so that
-    section is placed first."""
-    spans = [(min(x, port) - JOG_END, max(x, port) + JOG_END) for x, port in zip(risers, ports)]
-    near = (RISER + PORT) // 2 + 210
-    under = {k: {j for j, port in enumerate(ports) if j != k and abs(risers[k] - port) < near} for k in range(len(spans))}
+def tracks(risers, ports):
+    """Track of each common node's jog, 0 next to the array. A node whose riser comes within CLEAR of
+    another's jog passes under that jog, and one whose port section does comes down over it, so no
+    strap crosses another and jogs that share a track leave room for a shield between them."""
+    spans = [(min(x, port), max(x, port)) for x, port in zip(risers, ports)]
+    count = len(spans)
 
-    def fits(k, level, j, other):
-        if level == other and spans[k][0] < spans[j][1] + 240 and spans[j][0] < spans[k][1] + 240:
-            return False
-        return j not in under[k] or level // 2 > other // 2
+    def near(x, k):
+        return spans[k][0] - CLEAR < x < spans[k][1] + CLEAR
 
+    above = [{j for j in range(count) if j != k and (near(risers[k], j) or near(ports[j], k))} for k in range(count)]
+    if any(k in above[j] for k in range(count) for j in above[k]):
+        raise ValueError("two common nodes would have to cross")
     levels = {}
-    while len(levels) < len(spans):
-        k = min((k for k in range(len(spans)) if k not in levels and under[k] <= levels.keys()), key=lambda k: spans[k][0])
-        levels[k] = next(level for level in range(4 * len(spans)) if all(fits(k, level, j, other) for j, other in levels.items()))
-    return [levels[k] for k in range(len(spans))], spans
+    while len(levels) < count:
+        ready = [k for k in range(count) if k not in levels and above[k] <= levels.keys()]
+        if not ready:
+            raise ValueError("the common nodes' straps cannot be nested")
+        for k in ready:
+            levels[k] = max((levels[j] + 1 for j in above[k]), default=0)
+    return [levels[k] for k in range(count)], spans
 
 
 def draw(path=OUTPUT):
@@ -226,10 +232,11 @@ def draw(path=OUTPUT):
     right = lefts[-1] + pairs[-1].width
     centres = [left + pair.width // 2 for left, pair in zip(lefts, pairs)]
 
-    # jogs on metal2 and metal4 in turn, then the rest from the array's edge down
-    levels, spans = jog_levels(centres, port_x)
-    jog_y = [edge - 700 - level // 2 * JOG_PITCH for level in levels]
-    tie_y = min(jog_y) - JOG_PITCH // 2
+    # jogs on metal2 tracks between vss separators, the first track next to the array
+    levels, spans = tracks(centres, port_x)
+    separators = [edge - 400 - k * TRACK for k in range(max(levels) + 2)]
+    jog_y = [separators[level] - TRACK // 2 for level in levels]
+    tie_y = separators[-1]
     top = tie_y - 150 - 30 - 500
     lowest = top - max(pair.height for pair in pairs)
     rail_p = (lowest - 500 - RAIL, lowest - 500)
@@ -241,21 +248,51 @@ def draw(path=OUTPUT):
     cell = library.new_cell("switchrow")
     sheet = Row(cell)
 
+    straps, jogs = [], {level: [] for level in levels}
     for k, (pair, left) in enumerate(zip(pairs, lefts)):
         riser_x, riser_bottom = pair.draw(sheet, k, left, top, rails, bottom)
 
         # common node up to its source's port
         x, y = port_x[k], jog_y[k]
-        sheet.rect(METAL3, riser_x - RISER // 2, riser_bottom, riser_x + RISER // 2, y + JOG // 2)
+        sheet.rect(METAL3, riser_x - RISER // 2, riser_bottom, riser_x + RISER // 2, y + JOG_END)
         if abs(riser_x - x) < 1000:
-            sheet.rect(METAL3, min(riser_x, x) - RISER // 2, y - JOG // 2, max(riser_x, x) + RISER // 2, y + JOG // 2)
+            sheet.rect(METAL3, min(riser_x, x) - RISER // 2, y - JOG_END, max(riser_x, x) + RISER // 2, y + JOG_END)
+            straps.append((min(riser_x, x) - RISER // 2, max(riser_x, x) + RISER // 2, tie_y, edge, k))
         else:
-            metal, via = (METAL2, VIA2) if levels[k] % 2 == 0 else (METAL4, VIA3)
-            sheet.rect(metal, spans[k][0], y - JOG // 2, spans[k][1], y + JOG // 2)
-            sheet.via(via, riser_x, y)
-            sheet.via(via, x, y)
-        sheet.rect(METAL3, x - PORT // 2, y - VIA // 2 - VIA_END, x + PORT // 2, edge)
+            sheet.rect(METAL2, spans[k][0] - JOG_END, y - JOG // 2, spans[k][1] + JOG_END, y + JOG // 2)
+            sheet.via(VIA2, riser_x, y)
+            sheet.via(VIA2, x, y)
+            jogs[levels[k]].append(spans[k])
+            straps.append((riser_x - RISER // 2, riser_x + RISER // 2, tie_y, y + JOG_END, k))
+            straps.append((x - PORT // 2, x + PORT // 2, y - JOG_END, edge, k))
+        sheet.rect(METAL3, x - PORT // 2, y - JOG_END, x + PORT // 2, edge)
         sheet.pin(METAL3, f"cell{k}", x - PORT // 2, edge - 500, x + PORT // 2, edge)
+
+    # separators the length of the row, the lowest on the substrate ties, and a stub between jogs
+    # that share a track
+    room = 2 * SHIELD_GAP + SHIELD
+    for y in separators:
+        sheet.rect(METAL2, lefts[0], y - SHIELD // 2, right, y + SHIELD // 2)
+    for x in range(lefts[0] + 1000, right - 1000 + 1, 2000):
+        sheet.via(VIA1, x, tie_y)
+    for level, found in jogs.items():
+        found.sort()
+        for (_, end), (start, _) in zip(found, found[1:]):
+            if start - end - 2 * JOG_END < room:
+                raise ValueError(f"track {level}: two jogs too close for a shield")
+            x = (start + end) // 2
+            sheet.rect(METAL2, x - SHIELD // 2, separators[level + 1], x + SHIELD // 2, separators[level])
+
+    # metal3 shield between neighbouring straps of two nodes, band by band between the separators
+    for upper, lower in zip(separators, separators[1:]):
+        here = sorted(strap for strap in straps if strap[2] < upper and lower < strap[3])
+        for a, b in zip(here, here[1:]):
+            if a[4] != b[4]:
+                if b[0] - a[1] < room:
+                    raise ValueError(f"cell{a[4]} and cell{b[4]}: no room for a shield between their straps")
+                x = (a[1] + b[0]) // 2
+                sheet.rect(METAL3, x - SHIELD // 2, lower - JOG_END, x + SHIELD // 2, upper + JOG_END)
+                sheet.via(VIA2, x, lower)
 
     # substrate ties along the row, over the pairs
     sheet.rect(ACTIV, lefts[0], tie_y - 150, right, tie_y + 150)
