@@ -63,3 +63,62 @@ figures. What is left to try is the common node's capacitance in the layout
 (the straps from the row to the array's drain ports run beside the rails and
 each other) and the switch's own source diffusion, both of which the next
 drawing of the row and latches can change.
+
+Shields between the common nodes
+--------------------------------
+
+The row was redrawn so that no common node's strap crosses or runs beside
+another's. Each riser climbs on Metal3 to a Metal2 jog on a track of its own
+under the array, and its port section, also on Metal3, rises from the jog's
+other end to the array's drain port. A riser that comes within 1.3 um of
+another node's jog passes under that jog, and a port section that does comes
+down over it, so the eleven tracks (1.2 um apart) nest and no strap crosses
+another. Metal2 separators on vss run the length of the row between the
+tracks, the lowest on the substrate ties. Two jogs that share a track have a
+vss stub between them, and between any two neighbouring risers or port
+sections of different nodes a Metal3 shield on vss runs through every band
+between separators, with a via onto the separator below. The jogs are 0.2 um
+wide and 0.4 um from the shields. Metal4 now carries only the rails, which
+are drawn as before. The row grew from 178.9 by 16.3 um (2916 um^2) to 178.9
+by 27.7 um (4956 um^2).
+
+The wiring capacitance below is from ``signoff extract
+signoff/switchrow.toml switchrow`` on the row's script of commit 730382c and
+of commit 417cd4b.
+
+.. list-table::
+   :header-rows: 1
+
+   * - wiring capacitance
+     - 730382c
+     - 417cd4b
+   * - largest between two common nodes
+     - 6.57 fF (cell16 and cell17)
+     - 0.086 fF (cell8 and cell9)
+   * - sum over all pairs of common nodes
+     - 41.4 fF
+     - 1.42 fF
+   * - largest from a common node to another pair's gate line
+     - 0.020 fF
+     - 0.006 fF
+   * - largest from a common node to its own pair's gate line
+     - 0.443 fF
+     - 0.428 fF
+   * - largest between two gate lines (gn9 and gp10)
+     - 1.53 fF
+     - 1.53 fF
+   * - IOUTP / IOUTN, total
+     - 163.9 / 164.8 fF
+     - 163.7 / 164.6 fF
+   * - a common node's total, least to most
+     - 6.8 to 16.3 fF
+     - 10.3 to 18.7 fF
+
+The coupling left between common nodes, under 0.09 fF between each two
+neighbouring pairs, lies below the channel in the pairs, which were not
+redrawn, and so does the coupling of a node to its own pair's gate lines.
+The largest gate-line coupling is between the outer gate lines of two
+neighbouring pairs, 0.3 um apart. What the shields add to vss is largest on
+the long jogs of the outer cells: the 1 LSB cell (cell19) goes from 6.8 to
+10.9 fF, beside 17.1 fF on its drain net in the drawn array (``signoff
+extract signoff/array.toml array``).
