@@ -30,14 +30,16 @@ I17 cell17 0 31.25u
 I18 cell18 0 15.625u
 I19 cell19 0 7.8125u
 
-* static pairs steered to ioutn, gate lows at the latch's low level (vss)
-Vlow low 0 0
+* Every gate swings between VDD and the shared off level, held here at VDD - 0.3 V, near
+* the typical level in the high range. The static pairs are steered to ioutn with their
+* off gates at that level.
+Voff off 0 {vdd - 0.3}
 Vhigh high 0 {vdd}
 * msb15 steered to ioutp at 1 ns and back at 4 ns, 50 ps edges that cross halfway
-Vgp gp14 0 pwl(0 0 1n 0 1.05n {vdd} 4n {vdd} 4.05n 0)
-Vgn gn14 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 4n 0 4.05n {vdd})
+Vgp gp14 0 pwl(0 {vdd - 0.3} 1n {vdd - 0.3} 1.05n {vdd} 4n {vdd} 4.05n {vdd - 0.3})
+Vgn gn14 0 pwl(0 {vdd} 1n {vdd} 1.05n {vdd - 0.3} 4n {vdd - 0.3} 4.05n {vdd})
 
-Xdut ioutp ioutn low low low low low low low low low low low low low low gp14 low low low low low
+Xdut ioutp ioutn off off off off off off off off off off off off off off gp14 off off off off off
 + high high high high high high high high high high high high high high gn14 high high high high high
 + cell0 cell1 cell2 cell3 cell4 cell5 cell6 cell7 cell8 cell9 cell10 cell11 cell12 cell13 cell14 cell15 cell16 cell17 cell18 cell19 0 switchrow
 
