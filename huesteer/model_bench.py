@@ -75,12 +75,17 @@ def cell_sources():
 
 
 def switch_sizes(row=SWITCH_ROW):
-    """Width and finger count of every cell's switch, as the switch row draws them."""
+    """Whole width and finger count of every cell's switch, as the switch row draws them.
+
+    The row writes each switch as m copies of one drawn finger (ng=1)."""
     sizes = {}
     for line in Path(row).read_text().splitlines():
-        found = re.match(r"xmp(\d+)\s.*\ssg13_lv_nmos\s+w=(\S+)\s+l=\S+\s+ng=(\d+)", line.strip(), re.IGNORECASE)
+        found = re.match(r"xmp(\d+)\s.*\ssg13_lv_nmos\s+w=([\d.]+)u\s+l=\S+\s+ng=(\d+)(?:\s+m=(\d+))?",
+                         line.strip(), re.IGNORECASE)
         if found:
-            sizes[int(found.group(1))] = (found.group(2), int(found.group(3)))
+            copies = int(found.group(4) or 1)
+            fingers = int(found.group(3)) * copies
+            sizes[int(found.group(1))] = (f"{float(found.group(2)) * copies:g}u", fingers)
     if sorted(sizes) != list(range(CELLS)):
         raise ValueError(f"{row}: switches found for cells {sorted(sizes)}, expected 0 to 19")
     return [sizes[k] for k in range(CELLS)]

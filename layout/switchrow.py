@@ -67,23 +67,26 @@ class Row(Sheet):
 
 
 def devices():
-    """(switch finger w, neutralizer finger w, l, ng) of every pair, from the schematic."""
+    """(switch finger w, neutralizer finger w, l, fingers) of every pair, from the schematic, which
+    writes each device as m copies of one finger."""
     found = {}
     for line in SCHEMATIC.read_text().splitlines():
         match = re.match(r"X(MP|MN|NP|NN)(\d+)\s", line, re.I)
         if match:
             values = dict(token.lower().split("=") for token in line.split(";")[0].split()[6:])
-            found[match.group(1).upper(), int(match.group(2))] = (nm(values["w"]), nm(values["l"]), int(values["ng"]))
+            fingers = int(values["ng"]) * int(values.get("m", 1))
+            found[match.group(1).upper(), int(match.group(2))] = (nm(values["w"]) * fingers // int(values["ng"]),
+                                                                  nm(values["l"]), fingers)
     sizes = []
     for k in range(len(floorplan.SOURCES)):
         switch, neutral = found["MP", k], found["NP", k]
         if found["MN", k] != switch or found["NN", k] != neutral:
             raise ValueError(f"pair {k}: its two switches or its two neutralizers differ")
         if switch[1:] != neutral[1:]:
-            raise ValueError(f"pair {k}: a neutralizer shares its switch's gates, so l and ng must be equal")
+            raise ValueError(f"pair {k}: a neutralizer shares its switch's gates, so l and the fingers must be equal")
         (w, l, ng), width = switch, neutral[0]
         if w % ng or width % ng:
-            raise ValueError(f"pair {k}: a width that ng does not divide")
+            raise ValueError(f"pair {k}: a width that the fingers do not divide")
         sizes.append((w // ng, width // ng, l, ng))
     return sizes
 

@@ -48,12 +48,19 @@ def bench_switches(path):
     return found
 
 
+def whole(sizes):
+    """Whole width in um and finger count of a row device written as m copies of one finger."""
+    copies = int(sizes.get("m", 1))
+    return float(sizes["w"].rstrip("u")) * copies, int(sizes["ng"]) * copies
+
+
 def test_switch_row_pairs_are_the_switch_cell():
     row = devices("circuits/switchrow.spice", "switchrow")
     switch = devices("circuits/switch.spice", "switch")
     assert len(row) == 80
     for k in range(20):
         sizes = row[f"XMP{k}"][1]
+        assert sizes["ng"] == "1"
         width = float(sizes["w"].rstrip("u"))
         assert row[f"XMP{k}"][0][:3] == ["ioutp", f"gp{k}", f"cell{k}"]
         assert row[f"XMN{k}"][0][:3] == ["ioutn", f"gn{k}", f"cell{k}"]
@@ -62,14 +69,18 @@ def test_switch_row_pairs_are_the_switch_cell():
             nodes, neutralizer = row[name]
             assert nodes[:3] == [output, gate, output], name
             assert abs(float(neutralizer["w"].rstrip("u")) - 0.6 * width) < 1e-9, name
-            assert neutralizer["ng"] == sizes["ng"] and neutralizer["l"] == sizes["l"]
+            assert neutralizer.get("m") == sizes.get("m") and neutralizer["ng"] == sizes["ng"]
+            assert neutralizer["l"] == sizes["l"]
         assert switch["XMP"][1]["l"] == sizes["l"]
     assert "{0.6*w}" in switch["XNP"][1]["w"] and switch["XNP"][0][0] == "outn"
 
 
 def test_static_benches_hold_the_switch_row_sizes():
     row = devices("circuits/switchrow.spice", "switchrow")
-    expected = {k: {"w": row[f"XMP{k}"][1]["w"], "ng": row[f"XMP{k}"][1]["ng"]} for k in range(20)}
+    expected = {}
+    for k in range(20):
+        width, fingers = whole(row[f"XMP{k}"][1])
+        expected[k] = {"w": f"{width:g}u", "ng": str(fingers)}
     for deck in ("benches/linearity.sp", "benches/fullscale.sp"):
         assert bench_switches(deck) == expected, deck
 
