@@ -8,9 +8,19 @@ Vddd vddd 0 {vddd}
 Iref vdd iref 62.5u
 Rref vdd iref 100meg
 
-* 300 Newton iterations before gmin stepping, which failed for 1 fast_hot mismatch
-* sample in 100 at code 255
-.option itl1=300
+* The operating point starts from gmin stepping (noopiter). A direct first Newton
+* iteration from the junction guesses left the iref node at NaN, and gmin and
+* source stepping, which start from that state, failed once the off-level block
+* shares vbn and vbc, so each operating point fell back to ngspice's transient
+* solution, 60 to 80 s of CPU where gmin stepping from a clean start takes 5.
+* A DC sweep solves its first point by that path only when an event-driven
+* instance is present, so an idle digital pull-down gives it one; INL and DNL match
+* the transient solution's to 2e-6 LSB (typical, mismatch sample 9).
+* 300 iterations a gmin step, raised when a direct first iteration failed for 1
+* fast_hot mismatch sample in 100 at code 255.
+.option itl1=300 noopiter
+Aidle idle idle_pulldown
+.model idle_pulldown d_pulldown
 
 * static inputs through their source impedance
 Vcode code 0 255
