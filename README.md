@@ -21,11 +21,16 @@ D is sampled on the rising edge of the decoder clock, which comes from the
 analog clock buffer. The latches are transparent while CLK is low, so every
 switch moves at the falling edge of CLK. Code k puts k I_LSB on IOUTP and
 255 - k on IOUTN, with I_FS = 256 I_LSB = 32 IREF (high range) or 8 IREF
-(low range). Each latch drives full swing with an output stage sized for its
-own switch and turns a switch off only after its partner has turned on, so
-the common node of a pair never loses its path. Each switch gate also drives
-a device of 0.6 of the switch's width on the opposite output, which takes
-back the charge that the gate swing couples through the switch into its own
+(low range). Each latch drives its pair's gates between VDD and a shared
+off level a few hundred millivolts below VDD, which an off-switch replica
+sets so that an off switch passes a few hundredths of a percent of its
+cell's current at every corner, range and IREF. The reduced swing keeps the
+charge that each switching event puts on the common nodes small. Each latch
+has an output stage sized for its own switch and turns a switch off only
+after a copy of its partner's pull-up shows that the partner is on, so the
+common node of a pair never loses its path. Each switch gate also drives a
+device of 0.6 of the switch's width on the opposite output, which takes back
+the charge that the gate swing couples through the switch into its own
 output.
 
 ## Ports
@@ -234,7 +239,7 @@ folder, with the supply that the deck used, for example
 
 | folder | contents |
 |---|---|
-| `circuits/` | one block a file: unit, array (generated from the floorplan), switch, latch, clock, bias, core and the whole circuit |
+| `circuits/` | one block a file: unit, array (generated from the floorplan), switch, switch row, latch, off level, clock, bias, core and the whole circuit |
 | `benches/` | plain ngspice decks, one for each transistor row, and the decoder's Icarus testbench |
 | `rtl/` | the decoder |
 | `model/` | the real-number SystemVerilog model of the analog core, and the DAC model with the decoder in front of it |
