@@ -8,7 +8,9 @@ first circuit and of the plan for the drawn array and the model added R10 to
 R15 and P1 to P4, each reproduced on the circuit or recomputed before it was
 written down. R16 was found by the glitch bench. The review of the
 signed-off circuit added R17 to R24 and P5 to P11, and found the cause of
-R16. The table gives each failing case, its severity, the fix and the test
+R16. The review of the drawn switch row and bias added R25 to R31 and P12
+to P16; R25, R26, R28 and P12 to P14 are in the table, and R27, R29 to R31,
+P15 and P16 are not built yet. The table gives each failing case, its severity, the fix and the test
 or run that covers it.
 
 .. list-table::
@@ -302,6 +304,46 @@ or run that covers it.
        with random codes, and the datasheet gives it.
      - project rows ``power_high_fast_hot`` and ``power_low_fast_hot``; the
        flow bench's ``power_slow_mw`` and ``power_fast_mw``
+   * - R25
+     - The drawn switch row lost the spectrum that the schematic row had:
+       -60.3 dBc in the low range at slow_cold against -66, because each
+       switching event lifts the turning pair's common node by 108 to 128 mV
+       through the switches' C_gs and the row's wiring couples neighbouring
+       common nodes (up to 6.6 fF).
+     - serious
+     - The gates swing from VDD down to a shared off level, which an
+       off-switch replica sets a few hundred millivolts below VDD (block
+       ``offlevel``), and the latch's output stage is two PMOS devices with
+       an interlock that senses its partner's pull-up. The switch row was
+       redrawn with VSS shields between the common nodes' straps (largest
+       coupling 0.086 fF). With the schematic row at slow_cold the dac bench
+       read -74.01 dBc in the low range and -73.17 dBc in the high range
+       before the row was redrawn.
+     - project row ``dynamic_spur`` on the drawn row at every CI corner and
+       both ranges, the split-supply crossings of ``make crossing``, and the
+       settling bench's ``delay_msb_ns`` and ``delay_fullscale_ns``; design
+       notes Reduced gate swing and Dynamic spur on the drawn switch row
+   * - R26
+     - A low-range full-scale step overshot by up to 24 % of the step, and no
+       row judged it.
+     - serious
+     - As R25: the reduced swing leaves little charge on the common nodes.
+     - project row ``overshoot`` (settling bench, at most 10 %, both ranges,
+       every corner)
+   * - R28
+     - CI ran over its CPU budget, and its figures came from commits before
+       the row and bias were drawn.
+     - minor
+     - The dac bench keeps one reset period and one lead-in period, and the
+       model's core sequence merges identical parallel devices and solves
+       with KLU. The static benches (linearity, fullscale, noise) start their
+       operating point from gmin stepping: with the off-level block their
+       direct first iteration left the iref node at NaN and every point fell
+       back to the transient solution, which pushed a CI past its 120
+       minutes.
+     - the clean-clone CI's wall time and CPU minutes in the verification
+       document (CPU time); design note Operating point of the static
+       benches
    * - P5
      - Drawing the switch row breaks every bench that probes a switch device,
        because an extracted block is flattened and renumbered.
@@ -365,3 +407,33 @@ or run that covers it.
        pair's gate swing, at most 1.2 times the schematic row's largest
        figure.
      - project row ``row_charge`` in ``signoff/switchrow.toml``
+   * - P12
+     - A gate level just below turn-on does not keep the switch off: 150 mV
+       of swing leaks 1.4 % (typical) to 2.7 % (fast_hot) of a low-range
+       cell.
+     - serious
+     - The off level is VDD minus the gate voltage at which an off-switch
+       replica at 1/4000 of the switches' current density carries its share
+       of a bias finger, so the swing grows with temperature and follows the
+       reference current and the range.
+     - project row ``off_share`` (headroom bench, at most 0.1 %, both ranges,
+       three IREF values, every corner)
+   * - P13
+     - The latch's interlock cannot see a reduced-swing gate, and an NMOS
+       pull-down to the off level has too little V_GS.
+     - serious
+     - The pull-down is a PMOS from the gate line to the off level, driven
+       at once by a NAND of the data and a full-swing copy of the partner's
+       pull-up; the pull-up lets go one skewed inverter later.
+     - project rows ``cm_dip`` and ``feedthrough`` (settling bench) and the
+       glitch rows at every corner
+   * - P14
+     - The off level's source was neither sized nor budgeted: a full-scale
+       step drops 15 gate lines by 0.2 to 0.3 V within about 150 ps.
+     - serious
+     - About 20 pF of MOS capacitance on the off level carries the step's
+       charge, and a folded-cascode loop with its dominant pole at 2 pF
+       holds the average; a 2 kohm pull-up keeps its follower conducting.
+     - project rows ``off_level`` (settling bench, the level's largest
+       excursion, at most 25 mV) and ``off_loop`` (the loop's phase margin,
+       at least 60 degrees)

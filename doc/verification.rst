@@ -340,10 +340,164 @@ corners and ranges), and every run reached code 128 within 1.72 ns of the
 first falling edge. That bench was replaced by the one above and was not run
 on the changed latches and bias.
 
+Reduced gate swing on the drawn core
+------------------------------------
+
+The clean-clone CI of commit f491131 ran every row with the array, the
+shielded switch row and the bias extracted, and the latches, off-level block
+and clock buffer schematic. The rows that the reduced gate swing changed or
+added read, over the three CI corners and both ranges (the headroom rows
+also at 0.8, 1.0 and 1.2 times IREF):
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst
+     - range of values
+   * - ``dynamic_spur``
+     - at most -66 dBc
+     - -71.73 dBc (fast_hot, low)
+     - -73.98 to -71.73 dBc
+   * - ``overshoot``
+     - at most 10 %
+     - 0.027 % (fast_hot, low)
+     - 0.0002 to 0.027 %
+   * - ``off_share``
+     - at most 0.1 %
+     - 0.049 % (fast_hot, low, 0.8 IREF)
+     - 0.028 to 0.049 %
+   * - ``off_level``
+     - at most 25 mV
+     - 19.95 mV (fast_hot, high)
+     - 12.65 to 19.95 mV
+   * - ``off_loop``
+     - at least 60 degrees
+     - 86.0 degrees (slow_cold, low)
+     - 86.0 to 87.2 degrees
+   * - ``cm_dip``
+     - at most 50 mV
+     - 9.67 mV (fast_hot, low)
+     - 4.99 to 9.67 mV
+   * - ``feedthrough``
+     - at most 25 %
+     - 0.084 % (slow_cold, low)
+     - 0.015 to 0.084 %
+   * - ``glitch`` / ``glitch_carry``
+     - at most 1 pV s
+     - 0.312 / 0.588 pV s (typical / slow_cold, high)
+     - 0.048 to 0.312 / 0.0068 to 0.588 pV s
+   * - ``headroom`` / ``headroom_hot``
+     - at least 0 mV
+     - 6.44 / 6.60 mV (slow_cold)
+     - 6.44 to 161.4 / 6.60 to 80.1 mV
+   * - ``diff_fullscale``
+     - at most 2 %
+     - 0.624 % (typical, low)
+     - 0.322 to 0.624 %
+   * - ``noise_dc255``
+     - 242.25 to 267.75 LSB
+     - 252.12 LSB (slow_cold, low)
+     - 252.12 to 255.07 LSB
+
+The settling bench of the same run gives the off level's shift under full
+toggling as 15.1 to 21.4 mV, the common node's rise as 17.8 to 32.7 mV, and
+the one-MSB and full-scale delays of the period average within 7.5 to 12.0 ps of
+each other at every corner and range. The switch-drive fault, planted on this
+drive and row, was caught by ``feedthrough``.
+
 CPU time
 --------
 
-The times below are the wall times of each simulation in two clean-clone CI
+The clean-clone CI of commit f491131 (``.ci/run`` in a fresh clone, empty
+HOME, CI=true, eight cores, 24 December) took 58.1 minutes of wall time and
+387 CPU minutes (``/usr/bin/time -v``: 23113 s user, 112 s system), with
+the array, the shielded switch row and the bias extracted and the gates on
+the reduced swing. Every configuration ended in SIGNOFF PASS with its
+planted faults caught. The package installs, builds and pytest took 1.6
+minutes, ``signoff/array.toml`` and ``signoff/bias.toml`` 1.4 minutes together,
+``signoff/huesteer.toml`` 39.2 minutes of spec check and 14.9 of planted
+faults, and ``signoff/switchrow.toml`` 1.0 minute. Twelve runs shared the
+eight cores, so a run's wall time below is up to 1.5 times its CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - one run, wall
+     - all runs, wall
+   * - linearity
+     - 60
+     - 12 to 34 s
+     - 20.7 min
+   * - fullscale
+     - 30
+     - 19 to 55 s
+     - 18.1 min
+   * - settling (four toggling periods)
+     - 6
+     - 542 to 744 s
+     - 60.9 min
+   * - noise
+     - 6
+     - 29 to 51 s
+     - 4.0 min
+   * - recovery
+     - 3
+     - 106 to 125 s
+     - 5.8 min
+   * - headroom, three IREF values and the hot corner
+     - 24
+     - 3 to 22 s
+     - 4.0 min
+   * - off-level loop
+     - 6
+     - 1 to 3 s
+     - 0.2 min
+   * - power, typical and fast_hot
+     - 4
+     - 414 to 494 s
+     - 29.7 min
+   * - dac, 64-sample sine
+     - 6
+     - 1533 to 1659 s
+     - 161.3 min
+   * - glitch
+     - 6
+     - 321 to 357 s
+     - 34.5 min
+   * - powerup
+     - 6
+     - 51 to 63 s
+     - 5.5 min
+   * - model (3 nominal with the core sequence, 9 mismatch)
+     - 12
+     - 141 to 1012 s
+     - 75.0 min
+   * - decoder and flow
+     - 2
+     - 5 s and 133 s
+     - 2.3 min
+   * - planted faults of huesteer.toml
+     - 4
+     - 4 s to 14.9 min
+     - 14.9 min wall
+
+Among the faults, the switch-drive fault reruns the settling bench at the
+three corners in both ranges and ends last (14.9 minutes); the floorplan
+fault's three model runs end at 11.3 minutes and the bias fault's
+fullscale runs at 4.5. The dac runs start about ten minutes into the spec
+check, after the first runs of the benches listed before them, and set its
+end.
+
+Before the static benches started their operating point from gmin stepping
+(design note Operating point of the static benches), a CI of the same
+circuit did not finish within its 120 minutes; in a whole sign-off run on 23
+December a linearity run took 260 to 1089 s.
+
+Earlier, the times below are the wall times of each simulation in two clean-clone CI
 runs (``.ci/run``, empty HOME, eight cores). Each simulation runs on one
 thread. On commit 70569b2 ``make signoff`` ran twelve simulations at a time,
 so a run's wall time is longer than its CPU time, by up to half; that CI

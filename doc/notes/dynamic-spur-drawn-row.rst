@@ -122,3 +122,38 @@ neighbouring pairs, 0.3 um apart. What the shields add to vss is largest on
 the long jogs of the outer cells: the 1 LSB cell (cell19) goes from 6.8 to
 10.9 fF, beside 17.1 fF on its drain net in the drawn array (``signoff
 extract signoff/array.toml array``).
+
+Resolution
+----------
+
+The charge was cut at its source: the gates swing from VDD down to an off
+level a few hundred millivolts below it, from the off-level block (design
+note Reduced gate swing), and the row was redrawn with the shields above.
+Before drawing, the dac bench on the schematic row with the new drive read
+-74.01 dBc in the low range and -73.17 dBc in the high range at slow_cold.
+In the clean-clone CI on commit f491131, with the array, the shielded switch
+row and the bias extracted, the dac bench read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - low range
+     - high range
+   * - typical
+     - -72.98 dBc
+     - -73.98 dBc
+   * - slow_cold
+     - -73.51 dBc
+     - -73.59 dBc
+   * - fast_hot
+     - -71.73 dBc
+     - -73.58 dBc
+
+The spur is still the third harmonic (bin 21). The mechanism moved with it:
+in the same CI the settling bench's common-node rise after a switching event
+is 17.8 to 32.7 mV (108 to 128 mV before), the one-MSB and full-scale
+delays of the period average lie within 7.5 to 12.0 ps of each other at
+every corner and range (0.869 and 0.860 ns at slow_cold, low range, against 0.505 and 0.465
+ns before), and a low-range full-scale step overshoots by 0.027 % at most.
+``huesteer:spec:dynamic_spur`` left ``signoff/pending``.

@@ -43,3 +43,15 @@ the high range and from 0.0003 to 0.045 LSB in the low range, against a
 model that stayed at 0.0002 and 0.0003 LSB, while every fitted timing figure
 of the core sequence agreed to four digits. The benches built on DC sweeps
 (linearity, headroom, the model's sweeps) keep Sparse 1.3.
+
+Power-up and recovery
+---------------------
+
+With the latches of the reduced gate swing (commit 730382c), the power-up and
+recovery decks' operating point under Sparse 1.3 failed gmin and source
+stepping and fell back to the state at time zero, with no current in the
+array, so their final full scale read zero. Both decks now set ``.option
+klu``, and their operating points converge. In the clean-clone CI on commit
+f491131 the power-up bench read 3.18 to 5.33 us and a final error of at most
+5.4e-5 LSB over the three CI corners and both ranges, and the recovery bench
+3.08 to 3.58 us after power-up and 3.20 to 3.84 us after a RANGE change.

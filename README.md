@@ -49,6 +49,15 @@ output.
 
 ## Results
 
+The table below still describes the circuit of commit 8f038bf, before the
+switch row and bias were drawn and before the gates moved to the reduced
+swing; its refresh from runs on the drawn circuit is open. The clean-clone CI
+on commit f491131 (2026-12-24), with the array, the shielded switch row and
+the bias extracted, ended in SIGNOFF PASS on every configuration, with a
+dynamic spur of -71.7 to -74.0 dBc over the CI corners and both ranges
+(`doc/verification.rst`, CPU time, and the design note Dynamic spur on the
+drawn switch row).
+
 The figures below come from the whole sign-off run of the clean-clone CI
 (`.ci/run`, which calls `make check`) on commit 8f038bf (2026-12-22) on this
 machine. The clean-clone CI on commit 70569b2 (2026-12-23), with KLU in the
@@ -179,14 +188,16 @@ On this machine, eight cores:
 | command | wall | CPU | run |
 |---|---|---|---|
 | `make sim` | 17.5 min | 34.4 min | clean clone of 70569b2, the two dac runs side by side (15.0 and 29.6 on 8f038bf) |
-| `make check`, the clean-clone CI | 42.0 min | 270 min | `.ci/run` on 70569b2, empty HOME |
+| `make check`, the clean-clone CI | 58.1 min | 387 min | `.ci/run` on f491131, empty HOME (42.0 and 270 on 70569b2, before the row and bias were drawn) |
 | `signoff sim ... fullscale --corner typical --samples 0` | 26 s | 26 s | clean clone of 15cce0d |
 | `signoff sim ... glitch --corner typical --samples 0 --at high_range=1 -j 1` | 2.8 min | 2.8 min | the same |
 | `signoff sim ... outcap --corner typical,slow_cold,fast_hot --samples 0 --at high_range=0,1 -j 2` | 2.3 min | 4.4 min | the same, with the outcap bench added |
 | `signoff sim signoff/huesteer.toml flow` | 1.6 min | 1.7 min | the same |
 
 `make sim` prints a line before each of its two benches. The clean-clone CI
-of commit 70569b2 spent 28.6 minutes of its 42.0 on the spec check and
+of commit f491131 spent 39.2 minutes of its 58.1 on the spec check and 14.9
+on the planted faults of `signoff/huesteer.toml`; its per-bench table is in
+`doc/verification.rst` (CPU time). The clean-clone CI of commit 70569b2 spent 28.6 minutes of its 42.0 on the spec check and
 11.9 minutes of planted faults for `signoff/huesteer.toml`, under the 50
 minutes planned for the rows beyond the specification and over the 30 that
 the specification aims at. `make signoff` runs twelve runs at a time on eight
