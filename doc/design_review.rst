@@ -294,8 +294,9 @@ or run that covers it.
        VDDD 1.32 V, and ff at -40 C with VDD 1.32 V and VDDD 1.08 V.
      - ``make crossing`` runs the settling, glitch and dac benches there,
        run on the drawn array, switch row and bias (verification document,
-       Crossing corners); the low range's dynamic spur misses at
-       ``ss_hot_split`` as at typical and slow_cold
+       Crossing corners); with full-swing gates the low range's dynamic
+       spur missed at ``ss_hot_split`` as at typical and slow_cold, and with
+       the reduced swing every row is met there (-70.96 dBc)
    * - R24
      - Power had no maximum, and the decoder's VDDD power none at all.
      - minor

@@ -611,8 +611,167 @@ CPU minutes.
 Crossing corners
 ----------------
 
-On the drawn circuit
-~~~~~~~~~~~~~~~~~~~~
+With the reduced gate swing and the shielded row
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossing`` ran on commit 0c5b9f4 (24 December; its circuits and
+benches are those of f491131), with the array, the shielded switch row and
+the bias extracted. Figures are low range / high range where the bench runs
+both; the headroom's least value and the off share's largest are taken over
+0.8, 1.0 and 1.2 times IREF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - headroom at 62.5 uA (mV)
+     - headroom, least over 50 to 75 uA (mV)
+     - off switches' share, most over 50 to 75 uA (%)
+     - settling (ns)
+     - deepest common-node dip (mV)
+     - common-node rise (mV)
+     - overshoot (%)
+     - off-level excursion (mV)
+     - one-MSB minus full-scale delay (ps)
+     - noise at 100 kHz, code 255, high / low (pA/rtHz)
+     - recovery after power-up / RANGE change (us)
+     - range ratio
+   * - ``ss_1v08_hot`` (ss, 1.08 V, 85 C, passives wcs)
+     - 68.0 / 36.4
+     - 54.3 / 6.60
+     - 0.036 / 0.036
+     - 1.69 / 1.67
+     - 9.57 / 6.34
+     - 26.1 / 33.5
+     - 0.534 / 0.0003
+     - 17.5 / 19.0
+     - 12 / 10
+     - 240 / 103
+     - 3.94 / 3.88
+     - 4.005
+   * - ``ff_1v08_hot`` (ff, 1.08 V, 85 C, passives bcs)
+     - 97.2 / 92.3
+     - 83.5 / 50.8
+     - 0.044 / 0.031
+     - 1.00 / 1.38
+     - 10.4 / 8.00
+     - 30.0 / 33.1
+     - 0.157 / 0.0003
+     - 17.5 / 19.4
+     - 13 / 11
+     - 234 / 98
+     - 3.33 / 3.21
+     - 3.995
+   * - ``ss_cold_bcs`` (ss, 1.08 V, -40 C, passives bcs)
+     - 16.0 / 26.2
+     - 6.45 / 16.1
+     - 0.038 / 0.029
+     - 1.47 / 1.68
+     - 7.34 / 4.99
+     - 17.8 / 27.3
+     - 0.014 / 0.0003
+     - 12.2 / 13.7
+     - 8 / 8
+     - 263 / 110
+     - 3.07 / 3.04
+     - 4.015
+   * - ``ff_cold_wcs`` (ff, 1.32 V, -40 C, passives wcs)
+     - 57.1 / 72.3
+     - 46.9 / 60.1
+     - 0.049 / 0.039
+     - 1.12 / 1.24
+     - 7.85 / 6.82
+     - 20.8 / 25.1
+     - 0.006 / 0.0007
+     - 14.3 / 15.7
+     - 10 / 8
+     - 289 / 123
+     - 2.54 / 3.93
+     - 4.015
+   * - ``tt_wcs`` (tt, 1.2 V, 25 C, passives wcs)
+     - 65.5 / 82.9
+     - 53.4 / 69.2
+     - 0.040 / 0.030
+     - 1.12 / 1.39
+     - 9.43 / 7.42
+     - 24.2 / 29.1
+     - 0.018 / 0.0002
+     - 16.0 / 17.7
+     - 11 / 9
+     - 265 / 112
+     - 3.45 / 3.88
+     - 4.013
+   * - ``tt_bcs`` (tt, 1.2 V, 25 C, passives bcs)
+     - 65.5 / 83.0
+     - 53.5 / 69.2
+     - 0.040 / 0.030
+     - 1.12 / 1.39
+     - 9.47 / 7.44
+     - 24.2 / 29.1
+     - 0.023 / 0.0001
+     - 15.5 / 17.1
+     - 11 / 9
+     - 250 / 105
+     - 3.05 / 3.08
+     - 4.012
+
+Every row is met at every crossing corner except the stretch row
+``noise_fullscale`` (up to 289 pA/rtHz at ``ff_cold_wcs``, high range), as at
+the CI corners. The overshoot is largest at ``ss_1v08_hot`` in the low range,
+0.53 % against 0.027 % at most at the CI corners, still far under the 10 % of
+its row. Linearity without mismatch stays under 0.0005 LSB, noise at code 128
+reads 19.2 to 20.3 pA/rtHz in the high range, and the off level shifts by
+13.7 to 21.4 mV under full toggling. The range ratio with 30 fixed-seed
+mismatch samples at ``ff_1v08_hot`` reads 3.9693 to 4.0169, sigma 0.0105.
+
+With VDD and VDDD apart, the same ``make crossing`` ran ``signoff sim
+build/crossing/huesteer.toml settling glitch dac --corner
+ss_hot_split,ff_cold_split --samples 0 --at high_range=0,1`` and read, low
+range / high range:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - settling (ns)
+     - deepest common-node dip (mV)
+     - overshoot (%)
+     - off-level excursion (mV)
+     - glitch, major carries (pV s)
+     - glitch, 0 to 16 and 16 to 32 (pV s)
+     - gate skew (ps)
+     - dynamic spur (dBc)
+     - full-scale error (%)
+   * - ``ss_hot_split`` (ss, 85 C, VDD 1.08 V, VDDD 1.32 V)
+     - 1.69 / 1.67
+     - 9.59 / 6.34
+     - 0.535 / 0.0003
+     - 17.5 / 19.0
+     - 0.070 / 0.367
+     - 0.015 / 0.475
+     - 21.4 / 20.3
+     - -70.96 / -71.38
+     - 0.606 / 0.551
+   * - ``ff_cold_split`` (ff, -40 C, VDD 1.32 V, VDDD 1.08 V)
+     - 1.13 / 1.24
+     - 7.86 / 6.84
+     - 0.010 / 0.0006
+     - 13.8 / 15.2
+     - 0.055 / 0.275
+     - 0.036 / 0.437
+     - 25.3 / 24.8
+     - -74.34 / -76.02
+     - 0.332 / 0.039
+
+Every row is met at both split corners; the low range's dynamic spur, which
+missed at ``ss_hot_split`` with full-swing gates (-61.4 dBc), reads -70.96
+dBc. The gate skew is 20 to 25 ps at both split corners, against 9 ps at
+``ff_cold_split`` with full-swing gates; no row judges it. The whole ``make
+crossing`` took 53.7 minutes of wall time and 261 CPU minutes, six runs at a
+time, beside a clean-clone ``make sim``.
+
+On the drawn circuit, full-swing gates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The crossing corners were run again with the array, the switch row and the
 bias extracted, on commit 3578f81 (the headroom runs on 0793b6e, whose bench

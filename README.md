@@ -187,7 +187,7 @@ On this machine, eight cores:
 
 | command | wall | CPU | run |
 |---|---|---|---|
-| `make sim` | 17.5 min | 34.4 min | clean clone of 70569b2, the two dac runs side by side (15.0 and 29.6 on 8f038bf) |
+| `make sim` | 22.4 min | 43.9 min | clean clone of 0c5b9f4, empty HOME, beside a `make crossing` on six cores (17.5 and 34.4 on 70569b2) |
 | `make check`, the clean-clone CI | 58.1 min | 387 min | `.ci/run` on f491131, empty HOME (42.0 and 270 on 70569b2, before the row and bias were drawn) |
 | `signoff sim ... fullscale --corner typical --samples 0` | 26 s | 26 s | clean clone of 15cce0d |
 | `signoff sim ... glitch --corner typical --samples 0 --at high_range=1 -j 1` | 2.8 min | 2.8 min | the same |
