@@ -8,11 +8,9 @@ Vddd vddd 0 {vddd}
 Iref vdd iref 62.5u
 Rref vdd iref 100meg
 
-* The operating point starts from gmin stepping (noopiter). A direct first Newton
-* iteration from the junction guesses left the iref node at NaN, and gmin and
-* source stepping, which start from that state, failed once the off-level block
-* shares vbn and vbc, so each operating point fell back to ngspice's transient
-* solution, 60 to 80 s of CPU where gmin stepping from a clean start takes 5.
+* The operating point starts from gmin stepping, as in the linearity deck: a
+* direct first iteration fails here (design note Operating point of the static
+* benches).
 .option noopiter
 
 * static inputs through their source impedance

@@ -197,7 +197,8 @@ On this machine, eight cores:
 `make sim` prints a line before each of its two benches. The clean-clone CI
 of commit f491131 spent 39.2 minutes of its 58.1 on the spec check and 14.9
 on the planted faults of `signoff/huesteer.toml`; its per-bench table is in
-`doc/verification.rst` (CPU time). The clean-clone CI of commit 70569b2 spent 28.6 minutes of its 42.0 on the spec check and
+`doc/verification.rst` (CPU time). The clean-clone CI of commit 70569b2
+spent 28.6 minutes of its 42.0 on the spec check and
 11.9 minutes of planted faults for `signoff/huesteer.toml`, under the 50
 minutes planned for the rows beyond the specification and over the 30 that
 the specification aims at. `make signoff` runs twelve runs at a time on eight
