@@ -30,18 +30,21 @@ Features
 - 8 bits at 200 MS/s, segmented 4+2+2, thermometer-coded MSBs and ISBs
 - 2 mA or 0.5 mA differential full scale from a 62.5 uA reference (50 to 75 uA), selected by RANGE
 - DNL and INL of at most 0.38 and 0.48 LSB over every mismatch sample run, without trim
-- settling to 0.5 LSB within 1.5 ns (2 mA) or 1.9 ns (0.5 mA) of the clock edge into 50 ohm and 2 pF
-- glitch impulse of at most 0.71 pV s at the major carries, gate feedthrough neutralized
+- settling to 0.5 LSB within 1.68 ns (2 mA) or 1.69 ns (0.5 mA) of the clock edge into 50 ohm and 2 pF
+- glitch impulse of at most 0.37 pV s at the major carries and 0.59 pV s at a 16-code carry, gate feedthrough neutralized
 - largest spur of the period-averaged output -67 dBc or lower for a 64-sample sine on transistors
 - output noise of at most 20.4 pA/rtHz at mid-scale and 100 kHz
 - 3.7 mW (high range) or 1.9 mW (low range) from VDD at 200 MS/s, output current included, at most 4.3 and 2.3 mW
 - unit array of 119 by 109 um with a dummy ring and spare units
 
-These figures are the worst of the electrical characteristics below, from CI
-on commit 8f038bf and from the crossing and mismatch runs on commit 6823427.
-Linearity, settling and glitch come from the extracted array, noise is an
-estimate from .noise on the extracted array, and power and the spur come from
-the whole circuit.
+These figures are the worst of the electrical characteristics below.
+Settling and glitch come from the drawn core in the clean-clone CI on commit
+db89790 and the crossing run on commit 0c5b9f4. The other figures come from
+CI on commit 8f038bf and from the crossing and mismatch runs on commit
+6823427, before the switch row and the bias were drawn and the switch gates
+moved to the reduced swing. Linearity comes from the extracted array, noise
+is an estimate from .noise on the extracted array, and power and the spur
+come from the whole circuit.
 
 Block diagram
 -------------
@@ -235,23 +238,32 @@ Electrical characteristics
 
 The figures below come from the whole sign-off run of the clean-clone CI
 (``.ci/run``, which calls ``make check``) on commit 8f038bf, named CI below,
-except where a row names another run. The CI corners are typical (tt, 1.2 V,
-25 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V,
-85 C, passives bcs). Typ is the typical corner, or the median of its 10
-mismatch samples where the row draws mismatch. Min and max are taken over
-every corner, crossing corner and mismatch sample that was run for the row,
-and the last column names those runs. The crossing corners
+except where a row names another run. That circuit drove the switch gates
+rail to rail, and its switch row and bias were schematics. The rows whose
+source is the drawn core describe the circuit as it is now, with the switch
+row and the bias drawn and the gates on the reduced swing. They come from
+the clean-clone CI on commit db89790, named CI db89790, and from ``make
+crossing`` on commit 0c5b9f4, named crossing 0c5b9f4, which adds the
+settling and glitch benches at the two split-supply corners (verification
+document, Reduced gate swing on the drawn core and Crossing corners). The CI
+corners are typical (tt, 1.2 V, 25 C), slow_cold (ss, 1.08 V, -40 C,
+passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). Typ is the
+typical corner, or the median of its 10 mismatch samples where the row draws
+mismatch. Min and max are taken over every corner, crossing corner and
+mismatch sample that was run for the row, and the last column names those
+runs. For the rows of CI on 8f038bf, the crossing corners
 (``signoff/crossing/corners.toml``) and the 30-sample mismatch sweep were run
-on commit 6823427, before the switch drive and the bias were changed, and are
-rerun once the switch row and the bias are drawn; until then their figures
-stand in the min and max beside the CI's, named as crossing 6823427 and sweep
-6823427 (verification document, Crossing corners and Mismatch sweep). IREF is
-62.5 uA and each output drives 50 ohm to VDD, with 2 pF where a figure is
-dynamic. The source column says what was simulated: the extracted array
-(capacitance-only extraction of the drawn array, with the bias, switches,
-latches and clock buffer as schematics), the schematic, the whole circuit
-(the extracted core with the decoder in Icarus and its line drivers as
-transistors) or the real-number model.
+on commit 6823427, before the switch drive and the bias were changed, and
+their figures stand in the min and max beside the CI's, named as crossing
+6823427 and sweep 6823427 (verification document, Crossing corners and
+Mismatch sweep). IREF is 62.5 uA and each output drives 50 ohm to VDD, with
+2 pF where a figure is dynamic. The source column says what was simulated:
+the extracted array (capacitance-only extraction of the drawn array, with
+the bias, switches, latches and clock buffer as schematics), the drawn core
+(capacitance-only extractions of the drawn array, switch row and bias, with
+the latches, off-level block and clock buffer as schematics), the schematic,
+the whole circuit (the extracted core with the decoder in Icarus and its
+line drivers as transistors) or the real-number model.
 
 Static characteristics
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -571,91 +583,101 @@ Dynamic characteristics
      - whole circuit
    * - settling to 0.5 LSB from the falling CLK edge
      - full-scale steps up and down, RANGE = 1
-     - 0.867
-     - 1.016
-     - 1.53
+     - 1.24
+     - 1.39
+     - 1.68
      - ns
-     - extracted array; CI, three corners (1.346 at most); crossing 6823427
-       (1.53 at ss 1.08 V 85 C)
+     - drawn core; CI db89790, three corners (1.68 at slow_cold); crossing
+       0c5b9f4 with the split corners (1.24 at ff 1.32 V -40 C, 1.68 at ss
+       1.08 V -40 C bcs)
    * - settling to 0.5 LSB from the falling CLK edge
      - the same, RANGE = 0
-     - 1.316
-     - 1.414
-     - 1.90
+     - 1.00
+     - 1.14
+     - 1.69
      - ns
-     - the same (CI 1.674 at most; crossing 1.90 at ss 1.08 V 85 C)
+     - the same (CI db89790 1.48 at most; crossing 0c5b9f4 1.00 at ff
+       1.08 V 85 C, 1.69 at ss 1.08 V 85 C)
    * - wrong-way peak of a full-scale step, over the step
      - RANGE = 1 / RANGE = 0
      - 0.34
      - 0.48 / 1.32
      - 1.96
      - %
-     - extracted array; CI, three corners
+     - extracted array, full-swing gates; CI, three corners
    * - glitch impulse at the major carries
      - 127 to 128, 63 to 64 and back, RANGE = 1
-     - 0.383
-     - 0.454
-     - 0.705
+     - 0.266
+     - 0.312
+     - 0.367
      - pV s
-     - extracted array; CI, three corners (0.516 at most); crossing 6823427
-       (0.705 at ss 1.08 V 85 C)
+     - drawn core; CI db89790, three corners (0.312 at most); crossing
+       0c5b9f4 at the split corners (0.367 at ss, VDD 1.08 V, 85 C)
    * - glitch impulse at the major carries
      - the same, RANGE = 0
-     - 0.126
-     - 0.171
-     - 0.255
+     - 0.048
+     - 0.063
+     - 0.070
      - pV s
-     - extracted array; CI, three corners
+     - the same (CI db89790 0.065 at most)
    * - glitch impulse of a 16-code carry
      - 0 to 16 and 16 to 32, against the step through the load's pole,
-       both ranges
-     - 0.172
-     - 0.181 / 0.266
-     - 0.287
+       RANGE = 1
+     - 0.364
+     - 0.423
+     - 0.588
      - pV s
-     - extracted array; CI, three corners
+     - drawn core; CI db89790, three corners (0.588 at slow_cold); crossing
+       0c5b9f4 at the split corners (0.475 at most)
+   * - glitch impulse of a 16-code carry
+     - the same, RANGE = 0
+     - 0.0068
+     - 0.015
+     - 0.070
+     - pV s
+     - the same (CI db89790 0.070 at slow_cold)
    * - spread of the cells' switching instants
      - every code change of the glitch bench, both ranges
      - 3.6
      - 7.9
      - 12.5
      - ps
-     - extracted array; CI, three corners
+     - extracted array, full-swing gates; CI, three corners
    * - deepest dip of a switch pair's common node
      - full-scale steps, both ranges
      - 20.6
      - 28.4
      - 30.7
      - mV
-     - extracted array; CI, three corners
+     - extracted array, full-swing gates; CI, three corners
    * - highest rise of a switch pair's common node
      - full-scale steps, both ranges
      - 92
      - 120 / 147
      - 170
      - mV
-     - extracted array; CI, three corners
+     - extracted array, full-swing gates; CI, three corners
    * - largest spur of the period averages
      - 64-sample sine at 21.9 MHz (bin 7), delay and gain fitted, RANGE = 1
      - -75.5
      - -74.6
      - -73.6
      - dBc
-     - whole circuit; CI, three corners
+     - whole circuit, full-swing gates; CI, three corners
    * - largest spur of the period averages
      - the same, RANGE = 0
      - -76.9
      - -72.7
      - -67.4
      - dBc
-     - whole circuit; CI, three corners
+     - whole circuit, full-swing gates; CI, three corners
    * - SFDR of the model
      - full-scale tone at 24.8 MHz (bin 127 of 1024), 200 MS/s
      - 65.9
      - 66.2
      - 66.3
      - dB
-     - model; CI, three corners; an ideal 8-bit quantizer reads 65.8 dB on
+     - model, full-swing gates; CI, three corners; an ideal 8-bit quantizer reads 65.8 dB on
        the same record
    * - output noise at 100 kHz
      - code 128, RANGE = 1, loads noiseless
@@ -663,8 +685,8 @@ Dynamic characteristics
      - 19.9
      - 20.4
      - pA/rtHz
-     - extracted array, estimate from .noise with the code held; CI, three
-       corners; crossing 6823427 (20.4 at ss -40 C bcs)
+     - extracted array, full-swing gates, estimate from .noise with the
+       code held; CI, three corners; crossing 6823427 (20.4 at ss -40 C bcs)
    * - output noise at 10 MHz
      - the same
      - 12.8
@@ -689,33 +711,36 @@ Dynamic characteristics
    * - full scale within 0.5 LSB after power-up
      - VDD, VDDD and IREF ramped in 100 ns, IREF from a PMOS mirror, CLK
        low, code 255, RANGE = 1 / RANGE = 0
-     - 2.90
-     - 3.32 / 3.20
-     - 3.83
+     - 3.18
+     - 3.46 / 5.29
+     - 5.33
      - us
-     - core; CI power-up bench, three corners
+     - drawn core; CI db89790 power-up bench, three corners (5.33 at
+       fast_hot, RANGE = 0)
    * - VDD minus the IREF pin from 200 ns after the ramp
      - the same
-     - 0.281
-     - 0.446 / 0.641
+     - 0.276
+     - 0.440 / 0.641
      -
      - V
-     - the same; the project's row holds it at 0.25 V or more
+     - the same (0.276 at slow_cold, RANGE = 1); the project's row holds it
+       at 0.25 V or more
    * - full scale within 0.5 LSB after power-up, ideal IREF
      - supplies and IREF ramped in 100 ns, CLK low, code 255
-     - 2.94
-     - 3.12
-     - 4.34
+     - 2.54
+     - 3.27
+     - 3.94
      - us
-     - extracted array; CI recovery bench, three corners (3.41 at most);
-       crossing 6823427 (4.34 at ff 1.32 V -40 C)
+     - drawn core; CI db89790 recovery bench, three corners (3.58 at most);
+       crossing 0c5b9f4 (2.54 at ff 1.32 V -40 C, 3.94 at ss 1.08 V 85 C)
    * - full scale within 0.5 LSB after a change of RANGE
      - 1 to 0, CLK low, code 255
-     - 3.10
-     - 3.38
-     - 3.75
+     - 3.04
+     - 3.47
+     - 3.93
      - us
-     - extracted array; CI recovery bench, three corners
+     - the same (CI db89790 3.84 at most; crossing 0c5b9f4 3.04 at ss
+       1.08 V -40 C, 3.93 at ff 1.32 V -40 C)
 
 The output noise at code 255 misses the stretch goal of 40 pA/rtHz that the
 project set for it (``noise_fullscale`` in ``signoff/pending``), because the
@@ -882,16 +907,16 @@ timed by OpenROAD-flow-scripts at its slow and fast library corners with a
      - CLK period
      -
    * - output within 0.5 LSB after that falling edge, RANGE = 1
-     -
-     - 1.53
+     - 1.24
+     - 1.68
      - ns
-     - full-scale step, 50 ohm and 2 pF, extracted array (CI 1.346 at most;
-       crossing 6823427 at ss 1.08 V 85 C)
+     - full-scale step, 50 ohm and 2 pF, drawn core, 1.39 ns at typical (CI
+       db89790, three corners; crossing 0c5b9f4 with the split corners)
    * - output within 0.5 LSB after that falling edge, RANGE = 0
-     -
-     - 1.90
+     - 1.00
+     - 1.69
      - ns
-     - the same (CI 1.674 at most; crossing 6823427)
+     - the same, 1.14 ns at typical
 
 The setup and hold windows are the ones that the decoder was built and timed
 against, not the least that it needs.
@@ -980,20 +1005,22 @@ accuracy and temperature drift are those of IREF. The headroom rows hold at
 0.8, 1.0 and 1.2 times the nominal IREF at every corner. The pin settles at
 least 0.339 V below VDD (slow_cold, high range), so a PMOS mirror with that
 much compliance can drive it, and during a power-up with 100 ns ramps it
-stays at least 0.281 V below VDD from 200 ns after the ramp. With the
-ideal source the pin sits 0.480 to 0.766 V above VSS and at least 0.314 V
-below VDD (slow_cold, high range), as the outcap bench gives, so the source
-needs that much compliance below VDD. Every other figure in this manual was
-taken with an ideal 62.5 uA source in parallel with 100 Mohm.
+stays at least 0.276 V below VDD from 200 ns after the ramp (CI db89790).
+With the ideal source the pin sits 0.480 to 0.766 V above VSS and at least
+0.314 V below VDD (slow_cold, high range), as the outcap bench gives, so the
+source needs that much compliance below VDD. Every other figure in this
+manual was taken with an ideal 62.5 uA source in parallel with 100 Mohm.
 
 Range selection
 ~~~~~~~~~~~~~~~
 
 RANGE changes the bias mirror ratio. It is a static pin, driven to VDD or
-VSS. After it changes, the full scale returns within 0.5 LSB of its new value
-in at most 3.75 us, and after power-up in at most 3.83 us, as the dynamic
-characteristics give. The bias filter sets both times, so codes converted
-before then carry a full-scale error. In the low range the output overshoots
+VSS. After it changes from 1 to 0, the full scale returns within 0.5 LSB of
+its new value in at most 3.93 us (crossing 0c5b9f4), and after a power-up
+with IREF from a PMOS mirror in at most 5.33 us (CI db89790), as the dynamic
+characteristics give. A change from 0 to 1 was not simulated. The bias
+filter sets both times, so codes converted before then carry a full-scale
+error. In the low range the output overshoots
 to about 0.77 mA for about 1 us after a power-up, because the VBN filter
 capacitor, which returns to VDD, is precharged by the supply ramp.
 
@@ -1018,13 +1045,14 @@ Supply sensitivity
 
 The full scale moves with VDD by 1.37 %/V in the high range and 1.15 %/V in
 the low range at typical, and by at most 2.34 %/V over the corners and IREF
-range (slow_cold, high range, 50 uA), so a supply ripple of 10 mV moves the
-full scale by at most 0.023 %. These are DC figures. The VBN filter
-capacitor returns to VDD, so that a fast supply ramp precharges VBN, and
-supply ripple above the filter's corner, a few kilohertz, reaches VBN at
-about 5/17 of its size (the filter capacitor over the filter and array gate
-capacitance) and modulates the full scale. VDD should be decoupled
-accordingly.
+range (slow_cold, high range, 50 uA), so a slow change of 10 mV in VDD,
+below the filter's corner, moves the full scale by at most 0.023 %. These
+are DC figures. The VBN filter capacitor returns to VDD, so that a fast
+supply ramp precharges VBN, and supply ripple above the filter's corner, a
+few kilohertz, reaches VBN at about 5/17 of its size (the filter capacitor
+over the filter and array gate capacitance) and modulates the full scale.
+The full scale's response to ripple above the corner was not
+characterised. VDD should be decoupled accordingly.
 
 Code-dependent noise
 ~~~~~~~~~~~~~~~~~~~~

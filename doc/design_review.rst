@@ -2,16 +2,17 @@ Design review
 =============
 
 Before design work the plan was checked against the specification alone for
-faults that a concrete case can show, and it was changed where a finding held.
-A second reading of the plan added cases S1 and S2, and the review of the
-first circuit and of the plan for the drawn array and the model added R10 to
-R15 and P1 to P4, each reproduced on the circuit or recomputed before it was
-written down. R16 was found by the glitch bench. The review of the
+faults that a concrete case can show, and it was changed where a finding
+held. A second reading of the plan added cases S1 and S2, and the review of
+the first circuit and of the plan for the drawn array and the model added
+R10 to R15 and P1 to P4, each reproduced on the circuit or recomputed before
+it was written down. R16 was found by the glitch bench. The review of the
 signed-off circuit added R17 to R24 and P5 to P11, and found the cause of
-R16. The review of the drawn switch row and bias added R25 to R31 and P12
-to P16; R25, R26, R28 and P12 to P14 are in the table, and R27, R29 to R31,
-P15 and P16 are not built yet. The table gives each failing case, its severity, the fix and the test
-or run that covers it.
+R16. The review of the drawn switch row and bias added R25 to R31 and P12 to
+P16; R25, R26, R28, P12 to P14 and the settling, power-up and glitch part of
+R29 are in the table, and R27, the rest of R29, R30, R31, P15 and P16 are
+not built yet. The table gives each failing case, its severity, the fix and
+the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -345,6 +346,12 @@ or run that covers it.
      - the clean-clone CI's wall time and CPU minutes in the verification
        document (CPU time); design note Operating point of the static
        benches
+   * - R29
+     - The datasheet's settling, power-up and carry-glitch figures were the
+       full-swing circuit's (3.83 against 5.33 us).
+     - serious
+     - Those rows take the drawn core's runs.
+     - source columns naming CI db89790 and crossing 0c5b9f4
    * - P5
      - Drawing the switch row breaks every bench that probes a switch device,
        because an extracted block is flattened and renumbered.

@@ -407,6 +407,69 @@ the one-MSB and full-scale delays of the period average within 7.5 to 12.0 ps of
 each other at every corner and range. The switch-drive fault, planted on this
 drive and row, was caught by ``feedthrough``.
 
+The clean-clone CI of commit db89790 (24 December), whose circuits and
+benches are those of f491131, ended in SIGNOFF PASS on every configuration
+in 59.4 minutes of wall time and 389 CPU minutes, and read every figure of
+the table above to its printed digits. Its settling, glitch and power-up
+benches read, with the settling time the later of the two full-scale steps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - range
+     - settling (ns)
+     - glitch, major carries (pV s)
+     - glitch, 0 to 16 and 16 to 32 (pV s)
+     - power-up, IREF from a PMOS mirror (us)
+     - VDD minus IREF from 200 ns after the ramp (V)
+   * - typical
+     - high
+     - 1.394
+     - 0.312
+     - 0.423
+     - 3.46
+     - 0.440
+   * - typical
+     - low
+     - 1.138
+     - 0.063
+     - 0.015
+     - 5.29
+     - 0.641
+   * - slow_cold
+     - high
+     - 1.681
+     - 0.266
+     - 0.588
+     - 3.99
+     - 0.276
+   * - slow_cold
+     - low
+     - 1.483
+     - 0.048
+     - 0.070
+     - 5.12
+     - 0.443
+   * - fast_hot
+     - high
+     - 1.248
+     - 0.306
+     - 0.364
+     - 3.18
+     - 0.607
+   * - fast_hot
+     - low
+     - 1.006
+     - 0.065
+     - 0.0068
+     - 5.33
+     - 0.840
+
+The recovery bench, with the ideal IREF, read 3.27, 3.58 and 3.08 us after
+power-up and 3.47, 3.84 and 3.20 us after RANGE changed from 1 to 0, at
+typical, slow_cold and fast_hot.
+
 CPU time
 --------
 

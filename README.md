@@ -49,14 +49,16 @@ output.
 
 ## Results
 
-The table below still describes the circuit of commit 8f038bf, before the
-switch row and bias were drawn and before the gates moved to the reduced
-swing; its refresh from runs on the drawn circuit is open. The clean-clone CI
-on commit f491131 (2026-12-24), with the array, the shielded switch row and
-the bias extracted, ended in SIGNOFF PASS on every configuration, with a
-dynamic spur of -71.7 to -74.0 dBc over the CI corners and both ranges
-(`doc/verification.rst`, CPU time, and the design note Dynamic spur on the
-drawn switch row).
+The table below describes the circuit of commit 8f038bf, before the switch row
+and bias were drawn and before the gates moved to the reduced swing, except
+its settling, glitch and power-up rows. Those come from the circuit as it is
+now, the drawn core with the array, the shielded switch row and the bias
+extracted, in the clean-clone CI on commit db89790 (2026-12-24), and their
+worst corners also from `make crossing` on commit 0c5b9f4. The rest of the
+table's refresh is open. The clean-clone CI on commit f491131 ended in SIGNOFF
+PASS on every configuration, with a dynamic spur of -71.7 to -74.0 dBc over
+the CI corners and both ranges (`doc/verification.rst`, CPU time, and the
+design note Dynamic spur on the drawn switch row).
 
 The figures below come from the whole sign-off run of the clean-clone CI
 (`.ci/run`, which calls `make check`) on commit 8f038bf (2026-12-22) on this
@@ -81,8 +83,8 @@ exist, each with its run.
 |---|---|---|---|---|
 | DNL, high / low range | at most 0.7 LSB | 0.086 / 0.142 LSB (median of 10) | 0.347 LSB (slow_cold, low) | extracted array, mismatch |
 | INL, high / low range | at most 1.0 LSB | 0.111 / 0.182 LSB (median of 10) | 0.464 LSB (slow_cold, low) | extracted array, mismatch |
-| full-scale settling to 0.5 LSB from the falling CLK edge, 2 pF, high range | at most 3.5 ns | 1.02 ns | 1.35 ns (slow_cold) | extracted array |
-| the same, low range (project row) | at most 3.5 ns | 1.41 ns | 1.67 ns (slow_cold) | extracted array |
+| full-scale settling to 0.5 LSB from the falling CLK edge, 2 pF, high range | at most 3.5 ns | 1.39 ns | 1.68 ns (slow_cold; also at ss, 1.08 V, -40 C, crossing 0c5b9f4) | drawn core, CI db89790 |
+| the same, low range (project row) | at most 3.5 ns | 1.14 ns | 1.48 ns (slow_cold); 1.69 ns at ss, 1.08 V, 85 C (crossing 0c5b9f4) | drawn core, CI db89790 |
 | wrong-way peak of a full-scale step over the step, both ranges (project row) | at most 25 % | 0.48 / 1.32 % | 1.96 % (slow_cold, low) | extracted array |
 | output noise at 100 kHz, code 128 | at most 40 pA/rtHz | 19.9 pA/rtHz | 20.3 pA/rtHz (slow_cold) | extracted array, estimate from .noise with the code held |
 | output noise at 10 MHz (stretch) | 15 pA/rtHz | 13.4 pA/rtHz | 13.7 pA/rtHz (fast_hot) | the same |
@@ -97,14 +99,14 @@ exist, each with its run.
 | lowest vds - vdsat of a unit source or cascode at code 255, IREF 50 to 75 uA (project row) | at least 0 mV | 65.5 / 82.9 mV at 62.5 uA | 6.4 mV (slow_cold, low, 50 uA); 6.6 mV at ss, 1.08 V, 85 C, high, 75 uA | schematic unit and latches |
 | deepest common-node dip in a full-scale step | at most 50 mV | 28.4 mV | 30.7 mV (fast_hot, high) | extracted array |
 | DC differential current at code 128 / 255, noise bench | 0.95 to 1.05 / 242 to 268 LSB | 0.997 / 254.3 LSB | 0.993 (slow_cold) / 252.3 LSB (slow_cold, low) | extracted array |
-| recovery after power-up and a RANGE change, ideal IREF | at most 20 us | 3.12 / 3.38 us | 3.75 us (slow_cold) | extracted array |
-| recovery after a 100 ns power-up, IREF from a PMOS mirror (project row) | at most 20 us | 3.32 / 3.20 us | 3.83 us (slow_cold, high) | extracted array |
-| VDD minus the IREF pin from 200 ns after that ramp (project row) | at least 0.25 V | 0.446 / 0.641 V | 0.281 V (slow_cold, high) | extracted array |
+| recovery after power-up and a RANGE change, ideal IREF | at most 20 us | 3.27 / 3.47 us | 3.84 us (slow_cold, RANGE change); 3.94 us at ss, 1.08 V, 85 C, after power-up (crossing 0c5b9f4) | drawn core, CI db89790 |
+| recovery after a 100 ns power-up, IREF from a PMOS mirror, high / low (project row) | at most 20 us | 3.46 / 5.29 us | 5.33 us (fast_hot, low) | drawn core, CI db89790 |
+| VDD minus the IREF pin from 200 ns after that ramp, high / low (project row) | at least 0.25 V | 0.440 / 0.641 V | 0.276 V (slow_cold, high) | drawn core, CI db89790 |
 | decoder bench mismatches and unknown outputs after reset | 0 | 0 and 0 | | Icarus |
 | decoder flow: violations, slack slow / fast at 5% derate | 0, at least 0 ns | 0, 0.710 / 0.361 ns | | routed, OpenROAD |
 | array: DRC errors, LVS, unit-to-source map differences | 0, match, 0 | 0, match, 0 | | drawn layout |
-| glitch impulse at 127 to 128, 63 to 64 and back, high / low (project row) | at most 1 pV s | 0.454 / 0.171 pV s | 0.516 pV s (slow_cold, high) | extracted array |
-| glitch impulse at 0 to 16 and 16 to 32 against the step through the load's pole (project row) | at most 1 pV s | 0.181 / 0.266 pV s | 0.287 pV s (fast_hot, low) | extracted array |
+| glitch impulse at 127 to 128, 63 to 64 and back, high / low (project row) | at most 1 pV s | 0.312 / 0.063 pV s | 0.312 pV s (typical, high); 0.367 pV s at ss, 85 C, VDD 1.08 V, VDDD 1.32 V (crossing 0c5b9f4) | drawn core, CI db89790 |
+| glitch impulse at 0 to 16 and 16 to 32 against the step through the load's pole, high / low (project row) | at most 1 pV s | 0.423 / 0.015 pV s | 0.588 pV s (slow_cold, high) | drawn core, CI db89790 |
 | INL from a 1% linear gradient, every direction and sign | below 0.05 LSB | 0.0198 LSB | 0.0203 LSB (slow_cold, mismatch) | model |
 | bowl INL over row-by-row order's, 1% centre to corner | at most 0.6 | 0.2030 | 0.2051 (slow_cold, mismatch) | model |
 | model full scale against the transistors' | within 0.5% | 4.8e-5 % | 5.1e-5 % (slow_cold, mismatch) | model and extracted array |
@@ -115,10 +117,10 @@ exist, each with its run.
 The full-scale current moves with VDD by 1.37 %/V in the high range and
 1.15 %/V in the low range at typical, and by at most 2.34 %/V over the corners
 and the IREF range (headroom bench, bias with one cell of each weight). The
-crossing corners and a 30-sample mismatch sweep, run outside CI on commit
-6823427 before the switch drive and bias were changed, are recorded in
-`doc/verification.rst`; they are rerun once the switch row and the bias are
-drawn.
+crossing corners and a 30-sample mismatch sweep were run outside CI on commit
+6823427, before the switch drive and bias were changed, and the crossing
+corners again on commit 0c5b9f4 with the drawn circuit
+(`doc/verification.rst`, Crossing corners).
 
 Every row, cell and fault of the specification is built. The pending list,
 `signoff/pending`, holds only the unmet stretch row for noise at code 255,
