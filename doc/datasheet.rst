@@ -677,8 +677,8 @@ Dynamic characteristics
      - 66.2
      - 66.3
      - dB
-     - model, full-swing gates; CI, three corners; an ideal 8-bit quantizer reads 65.8 dB on
-       the same record
+     - model, full-swing gates; CI, three corners; an ideal 8-bit quantizer
+       reads 65.8 dB on the same record
    * - output noise at 100 kHz
      - code 128, RANGE = 1, loads noiseless
      - 19.2
