@@ -123,8 +123,10 @@ corners again on commit 0c5b9f4 with the drawn circuit
 (`doc/verification.rst`, Crossing corners).
 
 Every row, cell and fault of the specification is built. The pending list,
-`signoff/pending`, holds only the unmet stretch row for noise at code 255,
-which gates nothing. The planted faults (a low-range diode finger left open,
+`signoff/pending`, holds the unmet stretch row for noise at code 255, which
+gates nothing, and the parts not built yet: the review findings R27, R29 (in
+part), R30, R31 and P15, the drawn latch row and clock, the modes and the
+macro. The planted faults (a low-range diode finger left open,
 two decoder column lines swapped, the Q-squared order replaced by row-by-row
 order in the floorplan, the switch pairs' neutralizing devices tied to their
 own outputs, a unit's drain strapped to the neighbouring source, two units of
